@@ -1,0 +1,9 @@
+from axcarry.layout import Cell
+
+
+def draw():
+    cell = Cell("axc7t__fill_2", sites=2, lef_class="CORE SPACER")
+    cell.rails()
+    cell.wells()
+    cell.supply_ports()
+    return cell

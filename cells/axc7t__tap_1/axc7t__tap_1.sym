@@ -1,0 +1,17 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -20 -20 20 20 {}
+L 4 0 20 0 40 {}
+L 4 0 -40 0 -20 {}
+B 5 -2.5 37.5 2.5 42.5 {name=VGND dir=inout}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VPWR dir=inout}
+T {tap} -10 -5 0 0 0.2 0.2 {}
+T {@symname} -45 -60 0 0 0.2 0.2 {}
+T {@name} 25 -5 0 0 0.2 0.2 {}

@@ -1,0 +1,5 @@
+"""Layout helpers that write Magic Tcl with the kit's layer and device names."""
+
+from axcarry.layout.cell import Cell
+
+__all__ = ["Cell"]

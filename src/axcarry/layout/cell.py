@@ -1,0 +1,204 @@
+"""Devices, contacts and wiring of a row cell on the axc7t template."""
+
+from axcarry.layout.magic import Script, on_grid
+from axcarry.template import AXC7T, RULES, SITE
+
+# drawing rules the helpers keep (um)
+LI_END = 0.08  # li.5: li1 past a contact in one direction
+POLY_CONTACT_END = 0.08  # licon.8a: poly past a poly contact in one direction
+POLY_CONTACT_SIDE = 0.05  # licon.8
+DIFF_CONTACT_SIDE = 0.04  # licon.5a
+MCON_MET1_END = 0.06  # ct.4 / m1.5
+
+DIFFUSION = {"n": "ndiff", "p": "pdiff"}
+DIFF_CONTACT = {"n": "ndc", "p": "pdc"}
+BODY = {"n": "VNB", "p": "VPB"}
+
+
+class Cell:
+    """A row cell drawn in um from its lower left corner."""
+
+    def __init__(self, name, sites, template=AXC7T, lef_class="CORE"):
+        self.name = name
+        self.lef_class = lef_class
+        self.sites = sites
+        self.t = template
+        self.width = on_grid(sites * template.site_width)
+        self.script = Script(name)
+        self.ports = {}
+        self.implants = None
+
+    # template geometry
+    def band(self, kind):
+        t = self.t
+        return (t.nfet_bottom, t.nfet_top) if kind == "n" else (t.pfet_bottom, t.pfet_top)
+
+    def contact_row(self, kind):
+        """The y span of the diffusion contact in a band, centred in it."""
+        bottom, top = self.band(kind)
+        centre = (bottom + top) / 2
+        return on_grid(centre - self.t.contact / 2), on_grid(centre + self.t.contact / 2)
+
+    def poly_contact_row(self):
+        return self.t.poly_contact_bottom, self.t.poly_contact_top
+
+    # drawing
+    def paint(self, layer, x0, y0, x1, y1):
+        self.script.paint(layer, x0, y0, x1, y1)
+
+    def li(self, x0, y0, x1, y1):
+        self.paint("locali", x0, y0, x1, y1)
+
+    def diffusion(self, kind, x0, x1):
+        """A diffusion strip across its band; gates drawn over it become devices."""
+        margin = self.t.diff_margin
+        if x0 < margin - 1e-9 or x1 > self.width - margin + 1e-9:
+            raise ValueError(f"{self.name}: diffusion {x0}..{x1} closer than {margin} um to a side")
+        self.paint(DIFFUSION[kind], x0, *self.band(kind)[:1], x1, self.band(kind)[1])
+
+    def poly(self, x0, y0, x1, y1):
+        """Poly kept half of poly.2 from the side edges, so that abutted cells keep poly.2."""
+        keep = RULES["poly.2"] / 2
+        if x0 < keep - 1e-9 or x1 > self.width - keep + 1e-9:
+            raise ValueError(f"{self.name}: poly {x0}..{x1} closer than {keep} um to a side")
+        self.paint("poly", x0, y0, x1, y1)
+
+    def gate(self, x, kinds=("n", "p")):
+        """A vertical poly gate centred at x over the given bands."""
+        endcap = RULES["poly.8"]
+        bottom = min(self.band(k)[0] for k in kinds) - endcap
+        top = max(self.band(k)[1] for k in kinds) + endcap
+        half = self.t.gate_length / 2
+        self.poly(x - half, bottom, x + half, top)
+
+    def diff_contact(self, kind, x, rail=False):
+        """A diffusion contact centred at x with its li1 strap; rail=True runs the strap to the band's rail."""
+        half = self.t.contact / 2
+        y0, y1 = self.contact_row(kind)
+        self.paint(DIFF_CONTACT[kind], x - half, y0, x + half, y1)
+        if not rail:
+            self.li(x - half, y0 - LI_END, x + half, y1 + LI_END)
+        elif kind == "n":
+            self.li(x - half, 0, x + half, y1 + LI_END)
+        else:
+            self.li(x - half, y0 - LI_END, x + half, self.t.height)
+
+    def drain(self, x):
+        """Joins the n and p contacts at x with one li1 strap through the gap."""
+        half = self.t.contact / 2
+        self.diff_contact("n", x)
+        self.diff_contact("p", x)
+        self.li(x - half, self.contact_row("n")[0] - LI_END, x + half, self.contact_row("p")[1] + LI_END)
+
+    def poly_contact(self, x, gate_x):
+        """A poly contact centred at x in the contact row, its poly joined to the gate at gate_x.
+
+        The li1 pad reaches 0.08 above and below the contact, which also gives it the li.6 area.
+        """
+        half = self.t.contact / 2
+        y0, y1 = self.poly_contact_row()
+        gate_half = self.t.gate_length / 2
+        self.paint("pc", x - half, y0, x + half, y1)
+        self.poly(min(x - half - POLY_CONTACT_SIDE, gate_x - gate_half), y0 - POLY_CONTACT_END,
+                   max(x + half + POLY_CONTACT_SIDE, gate_x + gate_half), y1 + POLY_CONTACT_END)
+        self.li(x - half, y0 - LI_END, x + half, y1 + LI_END)
+
+    def implant_bands(self):
+        """nsdm and psdm across the whole width, each 0.19 um past its rail.
+
+        Magic grows an implant 0.125 um round each diffusion, which leaves it 0.01 um from the
+        side edges, so abutted and flipped neighbours would break nsd.1. Bands drawn as mask
+        hints in every row cell, fill included, merge with their neighbours' instead.
+        """
+        t = self.t
+        return {
+            "NSDM": [(0, -t.implant_overhang, self.width, t.nsdm_top)],
+            "PSDM": [(0, t.psdm_bottom, self.width, t.height + t.implant_overhang)],
+        }
+
+    def taps(self, height=0.41):
+        """An n tap under VPWR and a p tap under VGND, each strapped to its rail.
+
+        The implant bands keep their strips across the rails, so each tap stands clear of its
+        rail's strip, and the tap's own implant runs the whole width.
+        """
+        t = self.t
+        enclosure = RULES["nsd.5a"]
+        overhang = t.implant_overhang
+        half = t.contact / 2
+        centre = self.width / 2
+        x0, x1 = centre - t.contact / 2 - 0.06, centre + t.contact / 2 + 0.06
+        n_top = on_grid(t.height - overhang - enclosure)
+        p_bottom = on_grid(overhang + enclosure)
+        n_bottom, p_top = n_top - height, p_bottom + height
+        self.paint("nsubdiff", x0, n_bottom, x1, n_top)
+        self.paint("psubdiff", x0, p_bottom, x1, p_top)
+        n_mid = on_grid((n_bottom + n_top) / 2)
+        p_mid = on_grid((p_bottom + p_top) / 2)
+        self.paint("nsubdiffcont", centre - half, n_mid - half, centre + half, n_mid + half)
+        self.paint("psubdiffcont", centre - half, p_mid - half, centre + half, p_mid + half)
+        self.li(centre - half, n_mid - half - LI_END, centre + half, t.height)
+        self.li(centre - half, 0, centre + half, p_mid + half + LI_END)
+        self.implants = {
+            "NSDM": [(0, -overhang, self.width, overhang), (0, n_bottom - enclosure, self.width, n_top + enclosure)],
+            "PSDM": [(0, p_bottom - enclosure, self.width, p_top + enclosure),
+                     (0, t.height - overhang, self.width, t.height + overhang)],
+        }
+
+    def rails(self):
+        t = self.t
+        li = t.rail_li_width / 2
+        met1 = t.rail_met1_width / 2
+        half = t.contact / 2
+        for y in (0, t.height):
+            self.li(0, y - li, self.width, y + li)
+            self.paint("metal1", 0, y - met1, self.width, y + met1)
+            for x in t.pin_tracks_x(self.width):
+                self.paint("viali", x - half, y - half, x + half, y + half)
+
+    def wells(self):
+        t = self.t
+        self.paint("nwell", -t.well_overhang, t.nwell_bottom, self.width + t.well_overhang, t.nwell_top)
+
+    # ports
+    def pin(self, name, x, y, direction="input"):
+        """Labels a signal pin on li1 at the crossing of pin track x and met1 track y."""
+        if x not in self.t.pin_tracks_x(self.width):
+            raise ValueError(f"{self.name}.{name}: x = {x} is not a pin track")
+        if y not in self.t.free_met1_tracks():
+            raise ValueError(f"{self.name}.{name}: y = {y} is not a free met1 track")
+        half = self.t.contact / 2
+        square = (x - half, y - half, x + half, y + half)
+        self.li(*square)
+        self.ports[name] = ("locali", square, direction, "signal")
+
+    def supply_ports(self, bodies=True):
+        """VPWR and VGND on the met1 rails; VPB on the nwell and VNB on a pwell marker.
+
+        The body labels sit at the contact rows, away from the rail labels, so that Magic's
+        port commands never find two labels in one box.
+        """
+        half = self.t.contact / 2
+        x = self.t.pin_tracks_x(self.width)[-1]
+        height = self.t.height
+        self.ports["VGND"] = ("metal1", (x - half, -half, x + half, half), "inout", "ground")
+        self.ports["VPWR"] = ("metal1", (x - half, height - half, x + half, height + half), "inout", "power")
+        if bodies:
+            n0, n1 = self.contact_row("n")
+            p0, p1 = self.contact_row("p")
+            self.paint("pwell", x - half, n0, x + half, n1)
+            self.ports["VNB"] = ("pwell", (x - half, n0, x + half, n1), "inout", "ground")
+            self.ports["VPB"] = ("nwell", (x - half, p0, x + half, p1), "inout", "power")
+
+    def port_order(self):
+        """Ports in the kit's order: sorted by name."""
+        return sorted(self.ports)
+
+    def tcl(self, mag_dir, gds_dir, lef_dir):
+        for index, name in enumerate(self.port_order(), start=1):
+            layer, rect, direction, use = self.ports[name]
+            self.script.port(name, layer, rect, index, direction, use)
+        self.script.properties(self.width, self.t.height, SITE, "X Y", self.lef_class)
+        for layer, rects in (self.implants or self.implant_bands()).items():
+            self.script.mask_hints(layer, rects)
+        return self.script.finish(mag_dir, gds_dir, lef_dir)
