@@ -7,10 +7,10 @@ def draw():
     cell.wells()
     for kind in ("n", "p"):
         cell.diffusion(kind, 0.135, 0.815)
-        cell.diff_contact(kind, 0.26, rail=True)
+        cell.contact(kind, 0.26, rail=True)
     cell.gate(0.475)
     cell.drain(0.69)
-    cell.poly_contact(0.32, gate_x=0.475)
+    cell.pad(0.24, reach=0.475)
     cell.pin("A", 0.23, 1.19)
     cell.pin("Y", 0.69, 0.85, "output")
     cell.supply_ports()

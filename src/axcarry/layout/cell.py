@@ -4,19 +4,26 @@ from axcarry.layout.magic import Script, on_grid
 from axcarry.template import AXC7T, RULES, SITE
 
 # drawing rules the helpers keep (um)
-LI_END = 0.08  # li.5: li1 past a contact in one direction
-POLY_CONTACT_END = 0.08  # licon.8a: poly past a poly contact in one direction
+LI_END = 0.08  # li.5: li1 past a contact on two opposite sides
+POLY_CONTACT_END = 0.08  # licon.8a: poly past a poly contact on two opposite sides
 POLY_CONTACT_SIDE = 0.05  # licon.8
 DIFF_CONTACT_SIDE = 0.04  # licon.5a
-MCON_MET1_END = 0.06  # ct.4 / m1.5
+DIFF_CONTACT_END = 0.06  # licon.5c
+TAP_CONTACT_END = 0.12  # licon.7
+NPC_ENCLOSURE = 0.10  # licon.15
+LI_SPACING = 0.17  # li.3
 
 DIFFUSION = {"n": "ndiff", "p": "pdiff"}
 DIFF_CONTACT = {"n": "ndc", "p": "pdc"}
-BODY = {"n": "VNB", "p": "VPB"}
 
 
 class Cell:
-    """A row cell drawn in um from its lower left corner."""
+    """A row cell drawn in um from its lower left corner.
+
+    Diffusion contacts sit in one of three rows: "mid", centred in the band, or, to free a
+    routing channel between the band and the poly contact row, "low" in the nfet band and
+    "high" in the pfet band. A low or high contact's li1 reaches past it sideways.
+    """
 
     def __init__(self, name, sites, template=AXC7T, lef_class="CORE"):
         self.name = name
@@ -27,20 +34,37 @@ class Cell:
         self.script = Script(name)
         self.ports = {}
         self.implants = None
+        self.has_pads = False
 
-    # template geometry
+    # rows
     def band(self, kind):
         t = self.t
         return (t.nfet_bottom, t.nfet_top) if kind == "n" else (t.pfet_bottom, t.pfet_top)
 
-    def contact_row(self, kind):
-        """The y span of the diffusion contact in a band, centred in it."""
+    def contact_row(self, kind, place="mid"):
         bottom, top = self.band(kind)
-        centre = (bottom + top) / 2
-        return on_grid(centre - self.t.contact / 2), on_grid(centre + self.t.contact / 2)
+        size = self.t.contact
+        if place == "mid":
+            y0 = on_grid((bottom + top - size) / 2)
+        elif (kind, place) == ("n", "low"):
+            y0 = bottom + DIFF_CONTACT_END
+        elif (kind, place) == ("p", "high"):
+            y0 = top - DIFF_CONTACT_END - size
+        else:
+            raise ValueError(f"{self.name}: no {place} contact row in the {kind} band")
+        return on_grid(y0), on_grid(y0 + size)
 
-    def poly_contact_row(self):
-        return self.t.poly_contact_bottom, self.t.poly_contact_top
+    def channel(self, kind):
+        """The li1 track between a band's low or high contacts and the poly contact row."""
+        if kind == "n":
+            y0 = self.contact_row("n", "low")[1] + LI_SPACING
+        else:
+            y0 = self.contact_row("p", "high")[0] - 2 * LI_SPACING
+        return on_grid(y0), on_grid(y0 + LI_SPACING)
+
+    def pad_row(self):
+        """The li1 span of a poly contact's pad."""
+        return on_grid(self.t.poly_contact_bottom - LI_END), on_grid(self.t.poly_contact_top + LI_END)
 
     # drawing
     def paint(self, layer, x0, y0, x1, y1):
@@ -54,7 +78,8 @@ class Cell:
         margin = self.t.diff_margin
         if x0 < margin - 1e-9 or x1 > self.width - margin + 1e-9:
             raise ValueError(f"{self.name}: diffusion {x0}..{x1} closer than {margin} um to a side")
-        self.paint(DIFFUSION[kind], x0, *self.band(kind)[:1], x1, self.band(kind)[1])
+        bottom, top = self.band(kind)
+        self.paint(DIFFUSION[kind], x0, bottom, x1, top)
 
     def poly(self, x0, y0, x1, y1):
         """Poly kept half of poly.2 from the side edges, so that abutted cells keep poly.2."""
@@ -71,52 +96,66 @@ class Cell:
         half = self.t.gate_length / 2
         self.poly(x - half, bottom, x + half, top)
 
-    def diff_contact(self, kind, x, rail=False):
-        """A diffusion contact centred at x with its li1 strap; rail=True runs the strap to the band's rail."""
+    def contact(self, kind, x, place="mid", rail=False):
+        """A diffusion contact centred at x with its li1; rail=True runs the li1 on to the band's rail."""
         half = self.t.contact / 2
-        y0, y1 = self.contact_row(kind)
+        y0, y1 = self.contact_row(kind, place)
         self.paint(DIFF_CONTACT[kind], x - half, y0, x + half, y1)
-        if not rail:
-            self.li(x - half, y0 - LI_END, x + half, y1 + LI_END)
-        elif kind == "n":
-            self.li(x - half, 0, x + half, y1 + LI_END)
+        if place == "mid":
+            x0, x1, y0, y1 = x - half, x + half, y0 - LI_END, y1 + LI_END
         else:
-            self.li(x - half, y0 - LI_END, x + half, self.t.height)
+            x0, x1 = x - half - LI_END, x + half + LI_END
+        if rail and kind == "n":
+            y0 = 0
+        elif rail:
+            y1 = self.t.height
+        self.li(x0, y0, x1, y1)
 
     def drain(self, x):
-        """Joins the n and p contacts at x with one li1 strap through the gap."""
+        """Joins mid contacts in both bands at x with one li1 strap through the gap."""
         half = self.t.contact / 2
-        self.diff_contact("n", x)
-        self.diff_contact("p", x)
+        self.contact("n", x)
+        self.contact("p", x)
         self.li(x - half, self.contact_row("n")[0] - LI_END, x + half, self.contact_row("p")[1] + LI_END)
 
-    def poly_contact(self, x, gate_x):
-        """A poly contact centred at x in the contact row, its poly joined to the gate at gate_x.
+    def pad(self, x, reach):
+        """A poly contact centred at x in the poly contact row, its poly reaching to x = reach.
 
-        The li1 pad reaches 0.08 above and below the contact, which also gives it the li.6 area.
+        reach is a gate's centre, or the far end of a poly bridge; the li1 pad reaches 0.08 um
+        above and below the contact, which also gives it the li.6 area.
         """
+        self.has_pads = True
         half = self.t.contact / 2
-        y0, y1 = self.poly_contact_row()
+        y0, y1 = self.t.poly_contact_bottom, self.t.poly_contact_top
         gate_half = self.t.gate_length / 2
         self.paint("pc", x - half, y0, x + half, y1)
-        self.poly(min(x - half - POLY_CONTACT_SIDE, gate_x - gate_half), y0 - POLY_CONTACT_END,
-                   max(x + half + POLY_CONTACT_SIDE, gate_x + gate_half), y1 + POLY_CONTACT_END)
-        self.li(x - half, y0 - LI_END, x + half, y1 + LI_END)
+        side = half + POLY_CONTACT_SIDE
+        self.poly(min(x - side, reach - gate_half), y0 - POLY_CONTACT_END,
+                  max(x + side, reach + gate_half), y1 + POLY_CONTACT_END)
+        self.li(x - half, *self.pad_row()[:1], x + half, self.pad_row()[1])
 
-    def implant_bands(self):
-        """nsdm and psdm across the whole width, each 0.19 um past its rail.
+    def bridge(self, gate_left, gate_right):
+        """Joins two gates with poly along the poly contact row."""
+        gate_half = self.t.gate_length / 2
+        y0, y1 = self.t.poly_contact_bottom, self.t.poly_contact_top
+        self.poly(gate_left - gate_half, y0 - POLY_CONTACT_END, gate_right + gate_half, y1 + POLY_CONTACT_END)
 
-        Magic grows an implant 0.125 um round each diffusion, which leaves it 0.01 um from the
-        side edges, so abutted and flipped neighbours would break nsd.1. Bands drawn as mask
-        hints in every row cell, fill included, merge with their neighbours' instead.
-        """
+    def rails(self):
         t = self.t
-        return {
-            "NSDM": [(0, -t.implant_overhang, self.width, t.nsdm_top)],
-            "PSDM": [(0, t.psdm_bottom, self.width, t.height + t.implant_overhang)],
-        }
+        li = t.rail_li_width / 2
+        met1 = t.rail_met1_width / 2
+        half = t.contact / 2
+        for y in (0, t.height):
+            self.li(0, y - li, self.width, y + li)
+            self.paint("metal1", 0, y - met1, self.width, y + met1)
+            for x in t.pin_tracks_x(self.width):
+                self.paint("viali", x - half, y - half, x + half, y + half)
 
-    def taps(self, height=0.41):
+    def wells(self):
+        t = self.t
+        self.paint("nwell", -t.well_overhang, t.nwell_bottom, self.width + t.well_overhang, t.nwell_top)
+
+    def taps(self):
         """An n tap under VPWR and a p tap under VGND, each strapped to its rail.
 
         The implant bands keep their strips across the rails, so each tap stands clear of its
@@ -127,7 +166,8 @@ class Cell:
         overhang = t.implant_overhang
         half = t.contact / 2
         centre = self.width / 2
-        x0, x1 = centre - t.contact / 2 - 0.06, centre + t.contact / 2 + 0.06
+        height = t.contact + 2 * TAP_CONTACT_END
+        x0, x1 = centre - half - DIFF_CONTACT_END, centre + half + DIFF_CONTACT_END
         n_top = on_grid(t.height - overhang - enclosure)
         p_bottom = on_grid(overhang + enclosure)
         n_bottom, p_top = n_top - height, p_bottom + height
@@ -145,20 +185,23 @@ class Cell:
                      (0, t.height - overhang, self.width, t.height + overhang)],
         }
 
-    def rails(self):
-        t = self.t
-        li = t.rail_li_width / 2
-        met1 = t.rail_met1_width / 2
-        half = t.contact / 2
-        for y in (0, t.height):
-            self.li(0, y - li, self.width, y + li)
-            self.paint("metal1", 0, y - met1, self.width, y + met1)
-            for x in t.pin_tracks_x(self.width):
-                self.paint("viali", x - half, y - half, x + half, y + half)
+    def implant_bands(self):
+        """nsdm and psdm across the whole width, each 0.19 um past its rail.
 
-    def wells(self):
+        Magic grows an implant 0.125 um round each diffusion, which leaves it 0.01 um from the
+        side edges, so abutted and flipped neighbours would break nsd.1. Bands drawn as mask
+        hints in every row cell, fill included, merge with their neighbours' instead.
+        """
         t = self.t
-        self.paint("nwell", -t.well_overhang, t.nwell_bottom, self.width + t.well_overhang, t.nwell_top)
+        return {
+            "NSDM": [(0, -t.implant_overhang, self.width, t.nsdm_top)],
+            "PSDM": [(0, t.psdm_bottom, self.width, t.height + t.implant_overhang)],
+        }
+
+    def npc_band(self):
+        """npc across the whole width over the poly contact row, so that it meets its neighbours' (npc.2)."""
+        t = self.t
+        return [(0, t.poly_contact_bottom - NPC_ENCLOSURE, self.width, t.poly_contact_top + NPC_ENCLOSURE)]
 
     # ports
     def pin(self, name, x, y, direction="input"):
@@ -199,6 +242,9 @@ class Cell:
             layer, rect, direction, use = self.ports[name]
             self.script.port(name, layer, rect, index, direction, use)
         self.script.properties(self.width, self.t.height, SITE, "X Y", self.lef_class)
-        for layer, rects in (self.implants or self.implant_bands()).items():
+        hints = dict(self.implants or self.implant_bands())
+        if self.has_pads:
+            hints["NPC"] = self.npc_band()
+        for layer, rects in hints.items():
             self.script.mask_hints(layer, rects)
         return self.script.finish(mag_dir, gds_dir, lef_dir)

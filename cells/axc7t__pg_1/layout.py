@@ -1,0 +1,82 @@
+from axcarry.layout import Cell
+
+# GN = !(A & B) by a NAND2, and PN = !(A ^ B) = !((A | B) & GN) by an OAI21 that reads GN.
+# Gates in the order A, B | B, A, GN: the B gates of both parts share one poly bridge and one
+# pad, and the A gates are joined in li1 through the n channel, under B's pad.
+#   pfets: VPWR | A | GN | B | VPWR | B | m | A | PN | GN | VPWR, one strip
+#   nfets: GN | A | n1 | B | VGND | B | y | A | VGND  and  y | GN | PN
+# GN rises at the left end into the p channel, which carries it to the pad of the OAI's GN
+# gate; PN crosses the gap in the pad row beside that pad. The OAI's two y nodes are joined in
+# the n channel over a low VGND contact.
+A_NAND, B_NAND, B_OAI, A_OAI, GN_OAI = 0.60, 1.03, 1.71, 2.14, 3.175
+D0, D1, D2, D3, D4, D4_OAI, D5 = 0.26, 0.815, 1.37, 1.925, 2.355, 2.96, 3.39
+GN_PAD = 2.62
+HALF = 0.085
+
+
+def strap(cell, x, y0, y1):
+    cell.li(x - HALF, y0, x + HALF, y1)
+
+
+def draw():
+    cell = Cell("axc7t__pg_1", sites=8)
+    cell.rails()
+    cell.wells()
+    cell.diffusion("n", 0.135, D4 + 0.125)
+    cell.diffusion("n", D4_OAI - 0.125, D5 + 0.125)
+    cell.diffusion("p", 0.135, D5 + 0.125)
+    for x in (A_NAND, B_NAND, B_OAI, A_OAI, GN_OAI):
+        cell.gate(x)
+
+    n_mid = cell.contact_row("n")
+    p_mid = cell.contact_row("p")
+    n_channel = cell.channel("n")
+    p_channel = cell.channel("p")
+    pad_row = cell.pad_row()
+
+    # nfets
+    for x in (D0, D3, D4_OAI, D5):
+        cell.contact("n", x)
+    for x in (D2, D4):
+        cell.contact("n", x, "low", rail=True)
+    strap(cell, D3, n_mid[0] - 0.08, n_channel[1])
+    strap(cell, D4_OAI, n_mid[0] - 0.08, n_channel[1])
+    cell.li(D3 - HALF, n_channel[0], D4_OAI + HALF, n_channel[1])
+
+    # pfets
+    for x in (D0, D2, D5):
+        cell.contact("p", x, "high", rail=True)
+    cell.contact("p", D1)
+    cell.contact("p", D4_OAI)
+
+    # GN: n contact up into the p channel, along it to the p contact and to the OAI's pad
+    strap(cell, D0, n_mid[0] - 0.08, p_channel[1])
+    cell.li(D0 - HALF, p_channel[0], GN_PAD + HALF, p_channel[1])
+    strap(cell, D1, p_channel[0], p_mid[1] + 0.08)
+    cell.pad(GN_PAD, reach=GN_OAI)
+    strap(cell, GN_PAD, pad_row[1], p_channel[0])
+
+    # PN: p contact down into the pad row, across the GN gate, down to the n contact
+    strap(cell, D4_OAI, pad_row[0], p_mid[1] + 0.08)
+    cell.li(D4_OAI - HALF, pad_row[0], D5 + HALF, pad_row[1])
+    strap(cell, D5, n_mid[0] - 0.08, pad_row[1])
+
+    # A: both pads, joined through the n channel
+    cell.pad(A_NAND, reach=A_NAND)
+    cell.pad(A_OAI, reach=A_OAI)
+    cell.li(A_NAND - HALF, pad_row[0], 0.775, pad_row[1])
+    cell.li(0.605, n_channel[0], 0.775, pad_row[1])
+    cell.li(0.605, n_channel[0], 1.67, n_channel[1])
+    cell.li(1.50, n_channel[0], 1.67, pad_row[1])
+    cell.li(1.50, pad_row[0], A_OAI + HALF, pad_row[1])
+
+    # B: one pad on the bridge between its two gates
+    cell.bridge(B_NAND, B_OAI)
+    cell.pad(1.15, reach=B_NAND)
+
+    cell.pin("A", 0.69, 1.19)
+    cell.pin("B", 1.15, 1.19)
+    cell.pin("GN", 0.23, 0.85, "output")
+    cell.pin("PN", 2.99, 1.19, "output")
+    cell.supply_ports()
+    return cell
