@@ -57,19 +57,29 @@ def netlist(cell, root=ROOT, out=None):
     target.unlink(missing_ok=True)
     rcfile = PDK_ROOT / PDK / "libs.tech" / "xschem" / "xschemrc"
     (Path(os.environ.get("HOME", "/root")) / ".xschem").mkdir(parents=True, exist_ok=True)
-    run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+    where = schematic.relative_to(root)
+    result = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
          "--tcl", "set top_subckt 1; set lvs_netlist 1; set undo_type memory",
-         "-o", str(out), "-N", target.name, str(schematic)], folder, f"{cell}: xschem")
-    if not target.is_file():
-        raise BuildError(f"{cell}: xschem wrote no netlist from {schematic.relative_to(root)}")
-    text = target.read_text()
+         "-o", str(out), "-N", target.name, str(schematic)],
+        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = target.read_text() if target.is_file() else ""
+    missing = re.findall(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING", text, flags=re.M)
+    if missing:
+        names = ", ".join(f"{device} ({symbol})" for device, symbol in missing)
+        raise BuildError(f"{cell}: {where} uses symbols that xschem cannot find: {names}")
+    pininfo = re.search(r"^\*\.PININFO((?: \S+)*)\s*$", text, flags=re.M)
+    if pininfo:
+        ports = [item.split(":")[0] for item in pininfo.group(1).split()]
+        pins = symbol_pins(symbol)
+        if ports != pins:
+            raise BuildError(f"{cell}: schematic ports {ports} differ from the symbol's {pins}")
+    if result.returncode != 0 or not text:
+        raise BuildError(f"{cell}: xschem could not netlist {where} (exit {result.returncode}); "
+                         f"it is garbled or leaves a device pin open\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     header = re.search(rf"^\.subckt {cell}((?: \S+)*)\s*$", text, flags=re.M)
-    if not header or not re.search(r"^\.ends\b", text, flags=re.M):
-        raise BuildError(f"{cell}: the netlist of {schematic.relative_to(root)} has no .subckt {cell} ... .ends")
-    ports = header.group(1).split()
-    pins = symbol_pins(symbol)
-    if ports != pins:
-        raise BuildError(f"{cell}: schematic ports {ports} differ from the symbol's {pins}")
+    if not header or not re.search(r"^\.ends\b", text, flags=re.M) or not pininfo:
+        raise BuildError(f"{cell}: the netlist of {where} has no .subckt {cell}, port list and .ends")
     return target
 
 
@@ -138,24 +148,25 @@ def main(argv=None):
     parser.add_argument("step", choices=["netlist", "layout", "cells"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--root", type=Path, default=ROOT, help="the project's root")
     args = parser.parse_args(argv)
-    cells = args.cells or cell_names()
+    cells = args.cells or cell_names(args.root)
     steps = {"netlist": [netlist], "layout": [layout], "cells": [netlist, layout]}[args.step]
-    errors = []
     for step in steps:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {cell: pool.submit(step, cell) for cell in cells}
-        for cell, future in futures.items():
+            futures = {cell: pool.submit(step, cell, args.root) for cell in cells}
+        errors = []
+        for future in futures.values():
             try:
                 future.result()
             except BuildError as error:
                 errors.append(str(error))
-    if errors:
-        for error in errors:
-            print(f"error: {error}", file=sys.stderr)
-        return 1
+        if errors:
+            for error in errors:
+                print(f"error: {error}", file=sys.stderr)
+            return 1
     if args.step != "netlist":
-        library_lef(cells)
+        library_lef(cells, args.root)
     return 0
 
 

@@ -35,6 +35,7 @@ class Cell:
         self.ports = {}
         self.implants = None
         self.has_pads = False
+        self.row_poly = []  # x spans of poly that crosses the poly contact row
 
     # rows
     def band(self, kind):
@@ -95,6 +96,8 @@ class Cell:
         top = max(self.band(k)[1] for k in kinds) + endcap
         half = self.t.gate_length / 2
         self.poly(x - half, bottom, x + half, top)
+        if bottom <= self.t.poly_contact_bottom and top >= self.t.poly_contact_top:
+            self.row_poly.append((x - half, x + half))
 
     def contact(self, kind, x, place="mid", rail=False):
         """A diffusion contact centred at x with its li1; rail=True runs the li1 on to the band's rail."""
@@ -130,8 +133,10 @@ class Cell:
         gate_half = self.t.gate_length / 2
         self.paint("pc", x - half, y0, x + half, y1)
         side = half + POLY_CONTACT_SIDE
-        self.poly(min(x - side, reach - gate_half), y0 - POLY_CONTACT_END,
-                  max(x + side, reach + gate_half), y1 + POLY_CONTACT_END)
+        x0, x1 = min(x - side, reach - gate_half), max(x + side, reach + gate_half)
+        if not any(left < x1 and right > x0 for left, right in self.row_poly):
+            raise ValueError(f"{self.name}: the pad at x = {x} meets no gate or bridge in the poly contact row")
+        self.poly(x0, y0 - POLY_CONTACT_END, x1, y1 + POLY_CONTACT_END)
         self.li(x - half, *self.pad_row()[:1], x + half, self.pad_row()[1])
 
     def bridge(self, gate_left, gate_right):
@@ -139,6 +144,7 @@ class Cell:
         gate_half = self.t.gate_length / 2
         y0, y1 = self.t.poly_contact_bottom, self.t.poly_contact_top
         self.poly(gate_left - gate_half, y0 - POLY_CONTACT_END, gate_right + gate_half, y1 + POLY_CONTACT_END)
+        self.row_poly.append((gate_left - gate_half, gate_right + gate_half))
 
     def rails(self):
         t = self.t
