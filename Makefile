@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/src
 # yosys-abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all cells lef signoff test check clean
+.PHONY: all cells lef signoff deps test check clean
 
 all: cells signoff
 
@@ -20,7 +20,10 @@ lef: cells
 signoff:
 	$(SIGNOFF) run signoff/axc7t.toml
 
-test:
+deps:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: test cells signoff

@@ -82,3 +82,12 @@ def test_lef_without_the_cells_macro_fails(tmp_path):
     (folder / f"{CELL}.lef").write_text("VERSION 5.7 ;\nMACRO other\nEND other\nEND LIBRARY\n")
     with pytest.raises(BuildError, match=f"no MACRO {CELL} block"):
         library_lef([CELL], root=tmp_path)
+
+
+def test_make_cells_fails_on_a_layout_that_breaks_a_helper_rule(project):
+    layout = project / "cells" / CELL / "layout.py"
+    layout.write_text(layout.read_text().replace("cell.diffusion(kind, 0.135, 0.815)",
+                                                 "cell.diffusion(kind, 0.13, 0.815)"))
+    result = make_cells(project)
+    assert result.returncode != 0
+    assert f"error: {CELL}: diffusion 0.13..0.815 closer than 0.135 um to a side" in result.stderr

@@ -126,3 +126,30 @@ def test_unknown_contact_row_fails():
 def test_ports_in_the_kits_order():
     cell = one_nfet()
     assert cell.port_order() == ["D", "G", "VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_gate_spans_its_bands_in_either_order():
+    forward, backward = Cell("forward", sites=3), Cell("backward", sites=3)
+    forward.gate(0.475, kinds=("n", "p"))
+    backward.gate(0.475, kinds=("p", "n"))
+    assert boxes(forward, "poly") == boxes(backward, "poly") == [(0.4, 0.105, 0.55, 2.275)]
+
+
+def test_pad_reaches_its_gate_on_either_side():
+    cell = Cell("reach", sites=6)
+    cell.gate(0.475)
+    cell.gate(1.835)
+    cell.pad(0.24, reach=0.475)
+    cell.pad(2.07, reach=1.835)
+    left, right = boxes(cell, "poly")[2:]
+    assert left[0] == pytest.approx(0.105) and left[2] == pytest.approx(0.55)
+    assert right[0] == pytest.approx(1.76) and right[2] == pytest.approx(2.205)
+
+
+def test_pad_that_only_touches_a_gate_fails():
+    cell = Cell("touch", sites=3)
+    cell.gate(0.75)
+    # the pad's poly ends at x = 0.675, the gate's left edge
+    with pytest.raises(ValueError, match="meets no gate"):
+        cell.pad(0.54, reach=0.54)
+    cell.pad(0.545, reach=0.545)

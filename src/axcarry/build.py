@@ -104,14 +104,19 @@ def layout(cell, root=ROOT):
     folders["lef"] = build / "lef" / "cells"
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
-    drawn = load_layout(cell, root)
+    try:
+        drawn = load_layout(cell, root)
+    except ValueError as error:
+        raise BuildError(str(error)) from error
     script = folders["tcl"] / f"{cell}.tcl"
     script.write_text(drawn.tcl(folders["mag"], folders["gds"], folders["lef"]))
     for kind in ("mag", "gds"):
         (folders[kind] / f"{cell}.{kind}").unlink(missing_ok=True)
     (folders["lef"] / f"{cell}.lef").unlink(missing_ok=True)
     rcfile = PDK_ROOT / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
-    result = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], folders["tcl"],
+    workdir = build / "run" / cell
+    workdir.mkdir(parents=True, exist_ok=True)
+    result = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], workdir,
                  f"{cell}: magic")
     for path in (folders["mag"] / f"{cell}.mag", folders["gds"] / f"{cell}.gds", folders["lef"] / f"{cell}.lef"):
         if not path.is_file():

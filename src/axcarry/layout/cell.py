@@ -254,3 +254,12 @@ class Cell:
         for layer, rects in hints.items():
             self.script.mask_hints(layer, rects)
         return self.script.finish(mag_dir, gds_dir, lef_dir)
+
+
+def filler(name, sites):
+    """A fill cell: rails, nwell and implant bands only, so that a row stays continuous."""
+    cell = Cell(name, sites, lef_class="CORE SPACER")
+    cell.rails()
+    cell.wells()
+    cell.supply_ports()
+    return cell

@@ -13,7 +13,7 @@ Two commands, run from the repository's root:
 | `make` | builds every cell (netlists, layouts, GDS, LEF) into `build/` and runs `signoff run signoff/axc7t.toml` |
 | `make check` | runs the tests (`pytest`), then the same build and sign-off; CI runs this through `.ci/run` |
 
-`make check` needs the Python package and its test extra, which `.ci/run` installs (`python3 -m pip install -e ".[test]"`). After a change to a layout or to the template, `make lef` copies the LEF just built over the committed `lib/axc7t.lef` and `lib/axc7t_site.lef`.
+`make check` installs the package's test extra (`pip install -e ".[test]"`) when pytest is missing. After a change to a layout or to the template, `make lef` copies the LEF just built over the committed `lib/axc7t.lef` and `lib/axc7t_site.lef`.
 
 ## Tools
 
