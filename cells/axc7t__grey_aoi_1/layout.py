@@ -23,9 +23,10 @@ def draw():
     cell.contact("n", C0)
     cell.contact("n", C2, "low", rail=True)
     cell.contact("n", C3)
-    cell.li(C0 - 0.085, cell.contact_row("n")[0] - 0.08, C0 + 0.085, n_channel[1])
-    cell.li(C3 - 0.085, cell.contact_row("n")[0] - 0.08, C3 + 0.085, n_channel[1])
-    cell.li(C0 - 0.085, n_channel[0], OUT + 0.085, n_channel[1])
+    n_li, p_li = cell.contact_li("n"), cell.contact_li("p")
+    cell.strap(C0, n_li[0], n_channel[1])
+    cell.strap(C3, n_li[0], n_channel[1])
+    cell.wire(C0, OUT, n_channel)
 
     # pfets
     p_channel = cell.channel("p")
@@ -34,12 +35,12 @@ def draw():
     cell.contact("p", C2)
     cell.contact("p", C3)
     for x in (C0, C2):
-        cell.li(x - 0.085, p_channel[0], x + 0.085, cell.contact_row("p")[1] + 0.08)
-    cell.li(C0 - 0.085, p_channel[0], C2 + 0.085, p_channel[1])
-    cell.li(C3 - 0.085, cell.contact_row("p")[0] - 0.08, OUT + 0.085, cell.contact_row("p")[1] + 0.08)
+        cell.strap(x, p_channel[0], p_li[1])
+    cell.wire(C0, C2, p_channel)
+    cell.wire(C3, OUT, p_li)
 
     # output column
-    cell.li(OUT - 0.085, n_channel[0], OUT + 0.085, cell.contact_row("p")[1] + 0.08)
+    cell.strap(OUT, n_channel[0], p_li[1])
 
     # inputs
     cell.pad(0.24, reach=PH)

@@ -14,10 +14,6 @@ GN_PAD = 2.62
 HALF = 0.085
 
 
-def strap(cell, x, y0, y1):
-    cell.li(x - HALF, y0, x + HALF, y1)
-
-
 def draw():
     cell = Cell("axc7t__pg_1", sites=8)
     cell.rails()
@@ -28,8 +24,8 @@ def draw():
     for x in (A_NAND, B_NAND, B_OAI, A_OAI, GN_OAI):
         cell.gate(x)
 
-    n_mid = cell.contact_row("n")
-    p_mid = cell.contact_row("p")
+    n_li = cell.contact_li("n")
+    p_li = cell.contact_li("p")
     n_channel = cell.channel("n")
     p_channel = cell.channel("p")
     pad_row = cell.pad_row()
@@ -39,9 +35,9 @@ def draw():
         cell.contact("n", x)
     for x in (D2, D4):
         cell.contact("n", x, "low", rail=True)
-    strap(cell, D3, n_mid[0] - 0.08, n_channel[1])
-    strap(cell, D4_OAI, n_mid[0] - 0.08, n_channel[1])
-    cell.li(D3 - HALF, n_channel[0], D4_OAI + HALF, n_channel[1])
+    cell.strap(D3, n_li[0], n_channel[1])
+    cell.strap(D4_OAI, n_li[0], n_channel[1])
+    cell.wire(D3, D4_OAI, n_channel)
 
     # pfets
     for x in (D0, D2, D5):
@@ -50,16 +46,16 @@ def draw():
     cell.contact("p", D4_OAI)
 
     # GN: n contact up into the p channel, along it to the p contact and to the OAI's pad
-    strap(cell, D0, n_mid[0] - 0.08, p_channel[1])
-    cell.li(D0 - HALF, p_channel[0], GN_PAD + HALF, p_channel[1])
-    strap(cell, D1, p_channel[0], p_mid[1] + 0.08)
+    cell.strap(D0, n_li[0], p_channel[1])
+    cell.wire(D0, GN_PAD, p_channel)
+    cell.strap(D1, p_channel[0], p_li[1])
     cell.pad(GN_PAD, reach=GN_OAI)
-    strap(cell, GN_PAD, pad_row[1], p_channel[0])
+    cell.strap(GN_PAD, pad_row[1], p_channel[0])
 
     # PN: p contact down into the pad row, across the GN gate, down to the n contact
-    strap(cell, D4_OAI, pad_row[0], p_mid[1] + 0.08)
-    cell.li(D4_OAI - HALF, pad_row[0], D5 + HALF, pad_row[1])
-    strap(cell, D5, n_mid[0] - 0.08, pad_row[1])
+    cell.strap(D4_OAI, pad_row[0], p_li[1])
+    cell.wire(D4_OAI, D5, pad_row)
+    cell.strap(D5, n_li[0], pad_row[1])
 
     # A: both pads, joined through the n channel
     cell.pad(A_NAND, reach=A_NAND)

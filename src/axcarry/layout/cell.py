@@ -74,6 +74,21 @@ class Cell:
     def li(self, x0, y0, x1, y1):
         self.paint("locali", x0, y0, x1, y1)
 
+    def strap(self, x, y0, y1):
+        """A vertical li1 strap one contact wide, centred on column x."""
+        half = self.t.contact / 2
+        self.li(x - half, y0, x + half, y1)
+
+    def wire(self, x0, x1, span):
+        """A horizontal li1 wire along a row or channel span, from column x0 to column x1."""
+        half = self.t.contact / 2
+        self.li(x0 - half, span[0], x1 + half, span[1])
+
+    def contact_li(self, kind):
+        """The y span of a mid contact's li1."""
+        y0, y1 = self.contact_row(kind)
+        return on_grid(y0 - LI_END), on_grid(y1 + LI_END)
+
     def diffusion(self, kind, x0, x1):
         """A diffusion strip across its band; gates drawn over it become devices."""
         margin = self.t.diff_margin
@@ -116,10 +131,9 @@ class Cell:
 
     def drain(self, x):
         """Joins mid contacts in both bands at x with one li1 strap through the gap."""
-        half = self.t.contact / 2
         self.contact("n", x)
         self.contact("p", x)
-        self.li(x - half, self.contact_row("n")[0] - LI_END, x + half, self.contact_row("p")[1] + LI_END)
+        self.strap(x, self.contact_li("n")[0], self.contact_li("p")[1])
 
     def pad(self, x, reach):
         """A poly contact centred at x in the poly contact row, its poly reaching to x = reach.
@@ -137,7 +151,7 @@ class Cell:
         if not any(left < x1 and right > x0 for left, right in self.row_poly):
             raise ValueError(f"{self.name}: the pad at x = {x} meets no gate or bridge in the poly contact row")
         self.poly(x0, y0 - POLY_CONTACT_END, x1, y1 + POLY_CONTACT_END)
-        self.li(x - half, *self.pad_row()[:1], x + half, self.pad_row()[1])
+        self.strap(x, *self.pad_row())
 
     def bridge(self, gate_left, gate_right):
         """Joins two gates with poly along the poly contact row."""
