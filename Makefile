@@ -1,4 +1,4 @@
-# axcarry: `make` builds the cells and signs them off, `make check` runs the tests and then the same.
+# axcarry: `make` builds and characterises the cells and signs them off, `make check` adds the tests.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -6,9 +6,9 @@ export PYTHONPATH := $(CURDIR)/src
 # yosys-abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all cells lef signoff deps test check clean
+.PHONY: all cells lef extract lib update-lib signoff deps test check clean
 
-all: cells signoff
+all: lib signoff
 
 cells:
 	$(PYTHON) -m axcarry.build cells
@@ -17,16 +17,28 @@ cells:
 lef: cells
 	cp build/lef/axc7t.lef build/lef/axc7t_site.lef lib/
 
+extract: cells
+	$(SIGNOFF) extract signoff/axc7t.toml
+
+# Liberty at every corner and the Verilog model, into build/lib
+lib: extract
+	$(PYTHON) -m axcarry.characterise
+
+# Copies the Liberty and Verilog just built over the committed ones.
+update-lib: lib
+	cp build/lib/axc7t__*.lib build/lib/axc7t.v lib/
+
 signoff:
 	$(SIGNOFF) run signoff/axc7t.toml
 
 deps:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
 
-test: deps
+# The cross-checks of the characteriser read the extracted inverter and the Liberty.
+test: deps lib
 	$(PYTHON) -m pytest -q tests
 
-check: test cells signoff
+check: test signoff
 
 clean:
 	rm -rf build

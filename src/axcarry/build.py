@@ -152,7 +152,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axcarry.build")
     parser.add_argument("step", choices=["netlist", "layout", "cells"])
     parser.add_argument("cells", nargs="*")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--root", type=Path, default=ROOT, help="the project's root")
     args = parser.parse_args(argv)
     cells = args.cells or cell_names(args.root)

@@ -1,0 +1,3 @@
+no_logic = "a NAND is logic"
+[function]
+Y = "!(A & B)"

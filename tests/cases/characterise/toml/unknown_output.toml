@@ -1,0 +1,3 @@
+[function]
+Y = "!(A & B)"
+Z = "A"
