@@ -52,7 +52,7 @@ module axc7t__grey_aoi_1 (
     specify
         (GH => GN) = (0.188, 0.075);
         (GL => GN) = (0.206, 0.115);
-        (PH => GN) = (0.191, 0.114);
+        (PH => GN) = (0.190, 0.114);
     endspecify
 endmodule
 `endcelldefine

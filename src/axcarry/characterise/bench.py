@@ -24,7 +24,7 @@ DELAY_LEVEL = 0.5
 START = 50e-12
 SETTLE_OHMS = 40e3
 SETTLE_FIXED_S = 150e-12
-SELF_LOAD_F = 10e-15
+SELF_LOAD_F = 4e-15
 STEP_MIN, STEP_MAX = 1e-12, 5e-12
 UNLOADED_F = 1e-18
 LEAKAGE_GMIN = 1e-15
@@ -61,7 +61,7 @@ def femtoseconds(seconds):
 
 
 def settle_time(ramp, load_pf):
-    return ramp + SETTLE_FIXED_S + 6 * SETTLE_OHMS * (load_pf * 1e-12 + SELF_LOAD_F)
+    return ramp + SETTLE_FIXED_S + 5 * SETTLE_OHMS * (load_pf * 1e-12 + SELF_LOAD_F)
 
 
 def time_step(ramp, load_pf):

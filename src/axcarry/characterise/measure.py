@@ -10,7 +10,6 @@ from axcarry.characterise.bench import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW, node, s
 # An output must sit within this share of the swing of its rail at the start
 # and the end of each edge's window.
 SETTLED = 0.02
-MIN_ROWS = 3
 
 
 class MeasureError(RuntimeError):
@@ -26,18 +25,23 @@ def read_table(path):
     if not lines:
         raise MeasureError(f"{path}: empty")
     names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-    if not rows:
+    if len(lines) < 2:
         raise MeasureError(f"{path}: a header and no data")
-    data = np.array(rows)
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != len(names):
+        # find the first bad line for the message
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+            try:
+                [float(value) for value in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+        raise MeasureError(f"{path}: numpy cannot read it as a table of {len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not a finite number")
     return {name: data[:, index] for index, name in enumerate(names)}
