@@ -49,7 +49,7 @@ Tables are 5 slews by 5 loads.
    * - slew thresholds
      - 20 % and 80 % of VDD
 
-The loads run from one gate input (1.7 to 3.4 fF in our cells) to a fan-out of five with about 20 um of wire, which covers every node of the Brent–Kung adder. The input is a straight ramp from rail to rail over the table slew divided by 0.6, which is the driver that ``signoff``'s arcs check assumes by default. In one transient the input rises and then falls, so one run gives a point of both the rise and the fall tables. Each edge has a window long enough for a 40 kOhm pull-up to charge the load plus 4 fF through five time constants. The measurement refuses a window whose output is not within 2 % of its rail at both ends, so a weak cell stops ``make lib`` rather than giving a short delay. The time step is the ramp time divided by 50, kept between 1 and 5 ps.
+The loads run from one gate input (1.7 to 3.4 fF in our cells) to 24 fF, which is more than a fan-out of five with its wire. Five is the largest fan-out in the plan of the Brent–Kung adder. The input is a straight ramp from rail to rail over the table slew divided by 0.6, which is the driver that ``signoff``'s arcs check assumes by default. In one transient the input rises and then falls, so one run gives a point of both the rise and the fall tables. Each edge has a window long enough for a 40 kOhm pull-up to charge the load plus 4 fF through five time constants. The measurement refuses a window whose output is not within 2 % of its rail at both ends, so a weak cell stops ``make lib`` rather than giving a short delay. The time step is the ramp time divided by 50, kept between 1 and 5 ps.
 
 Measurements
 ------------
@@ -132,7 +132,7 @@ The small-signal check works because the gate charge of the models is a function
 Cost
 ----
 
-Each ngspice process spends most of its first seconds reading the 2 MB of fet models in ``libs.tech/combined``. The cost of every run is read from ngspice's ``rusage all`` report at the start and end of the deck and printed by ``make lib``. The figures below come from ``make update-lib`` on this machine for the commit that added this document, with 6 jobs on 6 cores, and from the ``.ci/run`` on 2 cores that the closing note of issue 3 gives.
+Each ngspice process spends its first seconds reading the 2 MB of fet models in ``libs.tech/combined``. The cost of every run is read from ngspice's ``rusage all`` report at the start and end of the deck and printed by ``make lib``. The figures below come from ``.ci/run`` on a clean clone of the commit that added this document (before the budget below was restated), on 2 cores (``taskset -c 0,1``), where ``make lib`` ran 2 processes at a time.
 
 .. list-table::
    :header-rows: 1
@@ -144,26 +144,26 @@ Each ngspice process spends most of its first seconds reading the 2 MB of fet mo
      - process (s)
    * - ``axc7t__inv_1``
      - 25
-     - 9.0 to 9.4
-     - 0.05 to 0.06
-     - 10.4 to 10.8
+     - 7.6 to 10.5
+     - 0.06 to 0.08
+     - 9 to 13
    * - ``axc7t__grey_aoi_1``
      - 125
-     - 8.6 to 9.2
-     - 0.12 to 0.14
-     - 24 to 26
+     - 8.9 to 10.6
+     - 0.15
+     - 29 to 31
    * - ``axc7t__pg_1``
      - 150
-     - 7.9 to 9.0
-     - 0.19 to 0.20
-     - 36 to 37
+     - 9.8 to 11.0
+     - 0.17 to 0.23
+     - 38 to 45
 
-A transient gives one point of the rise and fall tables for one side state. The whole of ``make lib`` (extraction, 9 processes, Liberty and Verilog) took 60 s on 6 cores.
+A transient gives one point of the rise and fall tables for one side state. The process time includes reading the data files in Python. The characteriser took 142 s of that run's 224 s. With 6 processes at a time on 6 cores of the same machine it took 60 s.
 
 CI budget of the whole library
 ------------------------------
 
-The architecture set 12 minutes on 2 cores for characterising the library at three corners (DR2). From the costs above, the row cells of the plan need the following transients a corner, counting 25 table points for every side state of every arc.
+The architecture set 12 minutes on 2 cores for characterising the library at three corners (DR2). The row cells of the plan need the following transients a corner, counting 25 table points for every side state of every arc.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,6 @@ The architecture set 12 minutes on 2 cores for characterising the library at thr
    * - ``black_aoi_1``, ``black_oai_1``
      - 450 each
 
-That is 1,825 transients and 15 processes a corner. At 0.15 s a transient and 9 s a model load it comes to about 410 s a corner, 21 CPU-minutes for three corners, and about 11 minutes on 2 cores. The Razor flop adds its four constraint tables of 3 by 3 points, one process each, found by bisection to 2 ps from the neighbouring point. With about six steps a point at 0.5 to 0.9 s a transient, that is about 150 s a corner with the model loads, and its delay tables add about 60 s. The whole library then needs about 15 minutes on 2 cores, 3 minutes over the architecture's figure, and the CI total grows from 57 to about 60 minutes.
+That is 1,825 transients and 15 processes a corner. Taking each cell at the measured cost of the cell nearest in size (0.07 s a transient for the inverters and buffers, up to 0.22 s for the black cells) and 10 s a model load, it comes to about 480 s a corner, 24 CPU-minutes for three corners, and 12 minutes on 2 cores. The Razor flop adds four constraint tables of 3 by 3 points, one process each, found by bisection to 2 ps from the neighbouring point. With about six steps a point at 0.5 to 0.9 s a transient, that is about 150 s a corner with the model loads, and its delay tables add about 60 s, so about 5 minutes on 2 cores. The whole library then needs about 17 minutes on 2 cores, 5 minutes over the architecture's figure, and the CI total of the plan grows from 57 to about 62 minutes, past the 60-minute limit. The plan does not fit until one of the levers below is taken.
 
-The black cells are the largest item. Each has a fourth input that its GN output does not read (PL for the AOI form, PNL for the OAI form), and every state of it is simulated, because ``signoff`` compares each delay with the slowest side state of the whole cell. If that input's state proves to move the delay by less than the tolerance, both states need not be simulated, which would save 450 transients a corner. Otherwise the levers are a 4 by 4 table (36 % fewer transients) or a longer time step on the fast slews (30 % less time in a trial that moved no delay by more than a quarter of ``signoff``'s tolerance). Neither is taken yet, and the measured figures of the next cells will decide.
+The black cells are the largest item. Each has a fourth input that its GN output does not read (PL for the AOI form, PNL for the OAI form), and every state of it is simulated, because ``signoff`` compares each delay with the slowest side state of the whole cell. If that input's state proves to move the delay by less than the tolerance, both states need not be simulated, which would save 450 transients a corner. Otherwise the levers are a 4 by 4 table (36 % fewer transients) or a longer time step on the fast slews. A trial ``make lib`` with a 5 ps step throughout and the earlier, longer windows (not committed) took 30 % less CPU time and moved no delay or slew by more than a quarter of ``signoff``'s tolerance. The measured cost of the black cells in step 3 will decide.

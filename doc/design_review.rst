@@ -24,7 +24,7 @@ Findings
      - high
      - Four Razor constraint tables of 25 points with about 12 bisection runs a point make 1,200 transient runs. At 0.9 s a run that is about 18 minutes a corner, or 36 to 72 minutes on 2 cores, against 12 minutes for the whole library.
      - Constraint tables are 3 by 3, bisection stops at 2 ps and starts from the neighbouring point, and every constraint table is its own ngspice process. The first characteriser run measures the cost and sets the budget.
-     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 15 minutes on 2 cores at three corners, against 12). The Razor flop's constraint tables come in step 4.
+     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 17 minutes on 2 cores at three corners, against 12, so a lever has to be taken before the library is complete). The Razor flop's constraint tables come in step 4.
    * - DR3
      - high
      - The period rule left out the ERR path. With stand-in delays at ss the shadow latch catches a late S[7], but latch D-to-Q, XOR, NOR3 and NAND3 take about 1.7 ns, so ERR rises after the next edge (T about 1.70 ns) and is sampled low, which is a silent error.

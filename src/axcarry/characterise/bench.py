@@ -10,17 +10,17 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
-# Table axes. Loads span one gate input (about 2 fF) to a fan-out of five
-# plus 20 um of wire, which covers every node of the adder.
+# Table axes. Loads run from one gate input (about 2 fF) to 24 fF, above
+# a fan-out of five (the largest in the adder's plan) with its wire.
 SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5)
 LOADS_PF = (0.001, 0.003, 0.006, 0.012, 0.024)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8  # share of the swing
 DELAY_LEVEL = 0.5
 
-# Transient timing. The settle time allows a weak pull-up of SETTLE_OHMS
-# six time constants, and the measurement refuses a window where the
-# output has not settled, so a weak cell stops the run instead of a
-# short window passing.
+# Transient timing. Each edge's window gives a pull-up of SETTLE_OHMS
+# five time constants, and the measurement refuses a window whose output
+# has not settled, so a weaker cell stops the run instead of passing
+# with a short delay.
 START = 50e-12
 SETTLE_OHMS = 40e3
 SETTLE_FIXED_S = 150e-12
