@@ -10,8 +10,8 @@ from axcarry.characterise import bench, liberty
 from axcarry.characterise.cells import CellError, CellView, Corner, read_cell
 from axcarry.characterise.logic import Function, FunctionError, arcs
 from axcarry.characterise.measure import (SETTLED, MeasureError, crossing, edge, integral, leakage_current,
-                                          read_table)
-from axcarry.characterise.run import RunError, characterise, mean, measure, worst
+                                          read_table, transient_edges)
+from axcarry.characterise.run import ArcTables, CellFigures, RunError, characterise, cost, mean, measure, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -304,7 +304,6 @@ def test_failed_ngspice_run_fails(tmp_path, nand, body, message):
 # views
 def figures_of(view, rise_by_arc):
     """CellFigures whose delay tables are flat at the given rise delay of each arc, falls at half that."""
-    from axcarry.characterise.run import ArcTables, CellFigures
     figures = CellFigures(view.name, TT)
     for arc, rise in zip(view.arcs(), rise_by_arc):
         flat = [[rise] * 5 for _ in range(5)]
@@ -366,9 +365,19 @@ def test_deck_runs_every_point_with_a_ramp_of_the_table_slew():
 
 
 def test_run_cost_needs_both_reports_of_ngspice():
-    from axcarry.characterise.run import cost
     report = "Total elapsed time (seconds) = {0} \nNetlist loading time = 8.5\n"
     found = cost(report.format(8.6) + report.format(20.6), 100, "a cell")
     assert found["model_load_s"] == 8.5 and found["seconds_per_transient"] == pytest.approx(0.121)
     with pytest.raises(RunError, match="1 of the two"):
         cost(report.format(8.6), 100, "a cell")
+
+
+def test_run_that_ends_before_its_stop_time_fails(tmp_path):
+    write_run(tmp_path, AOI, lambda transient: 60e-12)
+    transient = bench.plan(AOI)[1][0]
+    path = tmp_path / f"{transient.name}.txt"
+    assert len(transient_edges(path, transient, 1.8)) == 2
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="before"):
+        transient_edges(path, transient, 1.8)

@@ -1,9 +1,4 @@
-"""The characteriser's figures for the extracted inverter at tt, against a second bench and hand figures.
-
-The second bench measures with ngspice's own `meas` at a tenfold smaller time step, the input
-capacitance by small-signal admittance over the whole swing, and the leakage of a lone pfet.
-It needs `make lib` first (build/extracted and build/lib).
-"""
+"""The inverter's tt figures against a second bench and hand figures; needs `make lib` first."""
 
 import re
 import subprocess
@@ -12,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from axcarry.characterise import bench
-from axcarry.characterise.cells import Corner, subckt_ports
+from axcarry.characterise.cells import CellView, Corner, subckt_ports
+from axcarry.characterise.logic import Function
 from axcarry.characterise.run import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,8 +125,6 @@ def second_bench(folder):
 
 
 def inverter_view():
-    from axcarry.characterise.cells import CellView
-    from axcarry.characterise.logic import Function
     return CellView(CELL, subckt_ports(NETLIST, CELL), ["A"], ["Y"], ["VGND", "VNB", "VPB", "VPWR"],
                     {"Y": Function.parse("!A")})
 
