@@ -158,7 +158,7 @@ Each ngspice process spends its first seconds reading the 2 MB of fet models in 
      - 0.17 to 0.23
      - 38 to 45
 
-A transient gives one point of the rise and fall tables for one side state. The process time includes reading the data files in Python. The characteriser took 142 s of that run's 224 s. With 6 processes at a time on 6 cores of the same machine it took 60 s.
+A transient gives one point of the rise and fall tables for one side state. The process time includes reading the data files in Python. The characteriser took 142 s of that run's 224 s. A later ``.ci/run`` of the same characteriser on 2 cores took 101 s of 178 s, with model loads of 5.8 to 9.2 s and 0.04 to 0.16 s a transient, so the machine's speed varies by about a third from run to run. The budget below uses the slower run. With 6 processes at a time on 6 cores of the same machine the characteriser took 60 s.
 
 CI budget of the whole library
 ------------------------------
