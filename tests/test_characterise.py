@@ -381,3 +381,11 @@ def test_run_that_ends_before_its_stop_time_fails(tmp_path):
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasureError, match="before"):
         transient_edges(path, transient, 1.8)
+
+
+def test_leakage_of_a_cell_with_no_inputs_has_no_empty_when():
+    tie = CellView("case__tie_1", ["HI", "VGND", "VNB", "VPB", "VPWR"], [], ["HI"],
+                   ["VGND", "VNB", "VPB", "VPWR"], {"HI": Function.parse("1")}, 0.92, 2.38)
+    figures = CellFigures(tie.name, TT, leakage=[({}, 0.5)])
+    text = "\n".join(liberty.cell_group(tie, figures))
+    assert "value : 0.5;" in text and 'when : ""' not in text

@@ -49,7 +49,7 @@ def header(corner):
         '  pulling_resistance_unit : "1kohm";',
         '  leakage_power_unit : "1nW";',
         '  capacitive_load_unit (1, "pf");',
-        f"  nom_process : 1;",
+        "  nom_process : 1;",
         f"  nom_voltage : {number(corner.vdd)};",
         f"  nom_temperature : {number(corner.temp)};",
         f'  operating_conditions ("{name}") {{',
@@ -109,7 +109,8 @@ def cell_group(view, figures):
     lines.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};")
     for state, value in leakage:
         when = "&".join(pin if level else f"!{pin}" for pin, level in state.items())
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        condition = [f'      when : "{when}";'] if when else []
+        lines += ["    leakage_power () {", f"      value : {number(value)};"] + condition + ["    }"]
     lines += pg_pins(view)
     power = ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
     for pin in view.inputs:
