@@ -6,9 +6,9 @@ export PYTHONPATH := $(CURDIR)/src
 # yosys-abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all cells lef extract lib update-lib signoff deps test check clean
+.PHONY: all cells lef extract lib update-lib libtest signoff deps test check clean
 
-all: lib signoff
+all: lib libtest signoff
 
 cells:
 	$(PYTHON) -m axcarry.build cells
@@ -28,14 +28,19 @@ lib: extract
 update-lib: lib
 	cp build/lib/axc7t__*.lib build/lib/axc7t.v lib/
 
+# libtest placed and routed on the axc7t rows by OpenROAD, streamed by KLayout, into build/libtest
+libtest: cells
+	$(PYTHON) -m axcarry.flow libtest
+
 signoff:
 	$(SIGNOFF) run signoff/axc7t.toml
 
 deps:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e ".[test]"
 
-# The cross-checks of the characteriser read the extracted inverter and the Liberty.
-test: deps lib
+# The cross-checks of the characteriser read the extracted inverter and the Liberty, and the
+# flow's tests read the routed libtest.
+test: deps lib libtest
 	$(PYTHON) -m pytest -q tests
 
 check: test signoff
