@@ -1,0 +1,10 @@
+# Test case: no UNITS line
+VERSION 5.8 ;
+DESIGN case ;
+DIEAREA ( 0 0 ) ( 46000 4760 ) ;
+ROW ROW_0 axc7t 0 0 N DO 100 BY 1 STEP 460 0 ;
+ROW ROW_1 axc7t 0 2380 FS DO 100 BY 1 STEP 460 0 ;
+COMPONENTS 1 ;
+    - tap_0 case__tap_1 + FIRM ( 0 0 ) N ;
+END COMPONENTS
+END DESIGN
