@@ -128,3 +128,38 @@ The macro is not built yet, so none of the cases below can be simulated now. A s
      - T1 becomes t_launch,max + tt critical path - t_cap <= T, with a unit test on a negative t_cap once the timing module exists. The zero-flag check of the random bench includes the slowest tt operands.
      - Not covered yet. Step 6, the timing module's unit test and the random bench. Shortest simulation: at tt and T, 255 + 0 + 0 then 255 + 0 + 1, which must raise no flag.
      - Fixed in the description. Pending: ``adder8:timing:T1``, ``adder8:spec:random``.
+
+Review of a proposed change of device flavour
+---------------------------------------------
+
+After the first cells were simulated beside the kit's, a move of every pfet to pfet_01v8_hvt was proposed for its lower leakage, and one reviewer read it against the plan. The change did not pay for itself and was withdrawn. One finding, DR14, applies to the template as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR14
+     - medium
+     - A pfet grown into the gap, as the template allowed wherever no poly contact sits beside it, comes within 0.09 um of the full-width npc band (y = 1.00 to 1.37 um) once it reaches below y = 1.46 um. Grown to y = 1.40 um it breaks npc.4, which the kit's full KLayout deck flags and ``signoff``'s deck does not check.
+     - A grown pfet stops at y = 1.46 um (W <= 0.685 um), and the template's margins hold that floor with a case just past it.
+     - Not covered yet. Step 4 adds the floor to ``src/axcarry/template.py`` with its test. No cell grows a pfet into the gap today: every pfet is 0.64 um wide in its band.
+   * - DR15
+     - high
+     - The case for hvt pfets claimed that 1.6 uW of standard-Vt leakage at 100 C outweighed the switching energy of a 1 ns period. It is 1.6 fJ a nanosecond, against about 26 fJ for one extracted inverter switching into four copies of itself.
+     - Withdrawn. Every pfet stays pfet_01v8, and the "Device flavour" section of *axcarry architecture* gives the figures and the reason.
+     - The lvs of ``signoff run signoff/axc7t.toml``, which compares device kinds, on every cell. The Liberty files state each cell's leakage.
+   * - DR16
+     - medium
+     - The hvt rise penalty was quoted from an ideal-ramp inverter at tt (115 against 87 ps). In an FO4 chain it is 31 % at tt, 38 % at ss and 53 % at 1.2 V, which is where T2 and V_floor are set.
+     - Recorded in "Device flavour" as the cost that decided against hvt.
+     - A decision of the description, with nothing to simulate in this library.
+   * - DR17
+     - medium
+     - A flavour parameter in the template alone cannot make a low-leakage variant. With an hvtp band drawn, Magic extracts every pfet under it as pfet_01v8_hvt, and LVS against the xschem schematic fails.
+     - A later low-leakage variant switches the schematic's device name, Magic's device type and the hvtp band together.
+     - Not covered yet. No low-leakage variant is planned in the order of work.
