@@ -10,14 +10,14 @@ Two commands, run from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell (netlists, layouts, GDS, LEF), characterises it at every corner (Liberty, Verilog) into `build/` and runs `signoff run signoff/axc7t.toml` |
+| `make` | builds every cell (netlists, layouts, GDS, LEF), characterises it at every corner (Liberty, Verilog), places and routes `libtest` (`make libtest`), all into `build/`, and runs `signoff run signoff/axc7t.toml` |
 | `make check` | the same build, then the tests (`pytest`) and the sign-off; CI runs this through `.ci/run` |
 
 `make check` installs the package with its test extra (`pip install -e ".[test]"`) when pytest is missing. The committed views in `lib/` are copies of what the build writes, and `signoff`'s rebuilt check holds them equal. After a change to a layout or to the template, `make lef` copies the LEF just built over `lib/axc7t.lef` and `lib/axc7t_site.lef`. After a change that moves a cell's timing or power, `make update-lib` copies the Liberty and Verilog just built over `lib/`.
 
 ## Tools
 
-The project needs the tools of its machine: `PDK_ROOT` with sky130A, xschem, Magic, Netgen, ngspice and KLayout, and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). `signoff` judges what we build and we write no check of our own in its place. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists everything not built or not met yet.
+The project needs the tools of its machine: `PDK_ROOT` with sky130A, xschem, Magic, Netgen, ngspice, OpenROAD and KLayout, and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). `signoff` judges what we build and we write no check of our own in its place. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item is a row of `signoff/pending`, which lists everything not built or not met yet.
 
 ## Layout of the repository
 
@@ -27,8 +27,10 @@ The project needs the tools of its machine: `PDK_ROOT` with sky130A, xschem, Mag
 | `src/axcarry/layout/` | helpers that write Magic Tcl with the kit's layer and device names |
 | `src/axcarry/build.py` | `make cells`: xschem, Magic, LEF |
 | `src/axcarry/characterise/` | `make lib`: ngspice benches on the extracted cells, Liberty and Verilog writers |
+| `src/axcarry/flow/` | `make libtest`: the libtest netlist, the LEF and DEF readers, the run of OpenROAD and KLayout |
+| `flow/` | the OpenROAD script with its tracks, taps and power grid, and the KLayout stream step |
 | `cells/CELL/` | each cell's xschem schematic and symbol, its `layout.py`, and `cell.toml` with its outputs' functions |
 | `lib/` | committed LEF, Liberty at tt, ss and ff, and Verilog (generated; copied by `make lef` and `make update-lib`) |
 | `signoff/` | the `signoff` configuration and the list of open items |
 | `tests/` | pytest, with inputs in `tests/cases/` |
-| `doc/` | the library, its characterisation, the review findings and the macro's timing |
+| `doc/` | the library, its characterisation, placement and routing, the review findings and the macro's timing |
