@@ -1,14 +1,14 @@
 from axcarry.layout import Cell
 
-# nand = !(A & B) by a NAND2, and Y = !((A | B) & nand) by an OAI21 that reads nand. The
-# devices and wiring are those of axc7t__pg_1, with nand kept inside the cell.
-# Gates in the order A, B | B, A, nand: the B gates share one poly bridge and one pad, and the
-# A gates are joined in li1 through the n channel, under B's pad.
-#   pfets: VPWR | A | nand | B | VPWR | B | p1 | A | Y | nand | VPWR, one strip
+# A NAND2 gives nand = !(A & B), and an OAI21 gives Y = !((A | B) & nand). The devices and
+# wires are those of axc7t__pg_1, with nand kept inside the cell.
+# Gates A, B | B, A, nand. The B gates share a poly bridge and one pad, and the A gates meet in
+# li1 along the n channel, under B's pad.
+#   pfets: VPWR | A | nand | B | VPWR | B | p1 | A | Y | nand | VPWR
 #   nfets: nand | A | n1 | B | VGND | B | m | A | VGND  and  m | nand | Y
-# nand rises at the left end into the p channel, which carries it to the p contact and to the
-# pad of the OAI's nand gate; Y crosses the gap in the pad row beside that pad. The OAI's two
-# m nodes are joined in the n channel over a low VGND contact.
+# nand goes up at the left end into the p channel, which takes it to its p contact and to the
+# pad of the OAI's nand gate. Y crosses the gap in the pad row next to that pad. The two m
+# contacts meet in the n channel over a low VGND contact.
 A_NAND, B_NAND, B_OAI, A_OAI, NAND_OAI = 0.60, 1.03, 1.71, 2.14, 3.175
 D0, D1, D2, D3, D4, D4_OAI, D5 = 0.26, 0.815, 1.37, 1.925, 2.355, 2.96, 3.39
 NAND_PAD = 2.62
@@ -46,19 +46,19 @@ def draw():
     cell.contact("p", D1)
     cell.contact("p", D4_OAI)
 
-    # nand: n contact up into the p channel, along it to the p contact and to the OAI's pad
+    # nand
     cell.strap(D0, n_li[0], p_channel[1])
     cell.wire(D0, NAND_PAD, p_channel)
     cell.strap(D1, p_channel[0], p_li[1])
     cell.pad(NAND_PAD, reach=NAND_OAI)
     cell.strap(NAND_PAD, pad_row[1], p_channel[0])
 
-    # Y: p contact down into the pad row, across the nand gate, down to the n contact
+    # Y
     cell.strap(D4_OAI, pad_row[0], p_li[1])
     cell.wire(D4_OAI, D5, pad_row)
     cell.strap(D5, n_li[0], pad_row[1])
 
-    # A: both pads, joined through the n channel
+    # A through the n channel
     cell.pad(A_NAND, reach=A_NAND)
     cell.pad(A_OAI, reach=A_OAI)
     cell.li(A_NAND - HALF, pad_row[0], 0.775, pad_row[1])
@@ -67,7 +67,7 @@ def draw():
     cell.li(1.50, n_channel[0], 1.67, pad_row[1])
     cell.li(1.50, pad_row[0], A_OAI + HALF, pad_row[1])
 
-    # B: one pad on the bridge between its two gates
+    # B on one bridge
     cell.bridge(B_NAND, B_OAI)
     cell.pad(1.15, reach=B_NAND)
 

@@ -1,14 +1,14 @@
 from axcarry.layout import Cell
 
-# nor = !(A | B) by a NOR2, and X = !((A & B) | nor) by an AOI21 that reads nor. The cell is
-# axc7t__pg_1 turned over: the nfets share one strip and the pfets break before the nor gate.
-# Gates in the order A, B | B, A, nor: the B gates share one poly bridge and one pad, and the
-# A gates are joined in li1 through the p channel, over B's pad.
-#   nfets: VGND | A | nor | B | VGND | B | n1 | A | X | nor | VGND, one strip
+# A NOR2 gives nor = !(A | B), and an AOI21 gives X = !((A & B) | nor). This is axc7t__pg_1
+# with the bands swapped: the nfets run in one strip and the pfets break before the nor gate.
+# Gates A, B | B, A, nor. The B gates share a poly bridge and one pad, and the A gates meet in
+# li1 along the p channel, above B's pad.
+#   nfets: VGND | A | nor | B | VGND | B | n1 | A | X | nor | VGND
 #   pfets: nor | A | p1 | B | VPWR | B | m | A | VPWR  and  m | nor | X
-# nor drops at the left end into the n channel, which carries it to the n contact and to the
-# pad of the AOI's nor gate; X rises through the gap in the pad row beside that pad. The
-# AOI's two m nodes are joined in the p channel under a high VPWR contact.
+# nor comes down at the left end into the n channel, which takes it to its n contact and to
+# the pad of the AOI's nor gate. X crosses the gap in the pad row next to that pad. The two m
+# contacts meet in the p channel under a high VPWR contact.
 A_NOR, B_NOR, B_AOI, A_AOI, NOR_AOI = 0.60, 1.03, 1.71, 2.14, 3.175
 D0, D1, D2, D3, D4, D4_AOI, D5 = 0.26, 0.815, 1.37, 1.925, 2.355, 2.96, 3.39
 NOR_PAD = 2.62
@@ -46,19 +46,19 @@ def draw():
     cell.contact("n", D1)
     cell.contact("n", D4_AOI)
 
-    # nor: p contact down into the n channel, along it to the n contact and to the AOI's pad
+    # nor
     cell.strap(D0, n_channel[0], p_li[1])
     cell.wire(D0, NOR_PAD, n_channel)
     cell.strap(D1, n_li[0], n_channel[1])
     cell.pad(NOR_PAD, reach=NOR_AOI)
     cell.strap(NOR_PAD, n_channel[1], pad_row[0])
 
-    # X: n contact up into the pad row, across the nor gate, up to the p contact
+    # X
     cell.strap(D4_AOI, n_li[0], pad_row[1])
     cell.wire(D4_AOI, D5, pad_row)
     cell.strap(D5, pad_row[0], p_li[1])
 
-    # A: both pads, joined through the p channel
+    # A through the p channel
     cell.pad(A_NOR, reach=A_NOR)
     cell.pad(A_AOI, reach=A_AOI)
     cell.li(A_NOR - HALF, pad_row[0], 0.775, pad_row[1])
@@ -67,7 +67,7 @@ def draw():
     cell.li(1.50, pad_row[0], 1.67, p_channel[1])
     cell.li(1.50, pad_row[0], A_AOI + HALF, pad_row[1])
 
-    # B: one pad on the bridge between its two gates
+    # B on one bridge
     cell.bridge(B_NOR, B_AOI)
     cell.pad(1.15, reach=B_NOR)
 
