@@ -2,6 +2,68 @@
 `timescale 1ns / 1ps
 
 `celldefine
+module axc7t__black_aoi_1 (
+    GN, PN, GH, GL, PH, PL
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output GN;
+    output PN;
+    input GH;
+    input GL;
+    input PH;
+    input PL;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign GN = ~(GH | (PH & GL));
+    assign PN = ~(PH & PL);
+    specify
+        (GH => GN) = (0.188, 0.075);
+        (GL => GN) = (0.206, 0.115);
+        (PH => GN) = (0.190, 0.113);
+        (PH => PN) = (0.098, 0.097);
+        (PL => PN) = (0.105, 0.098);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module axc7t__black_oai_1 (
+    G, P, GNH, GNL, PNH, PNL
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output G;
+    output P;
+    input GNH;
+    input GNL;
+    input PNH;
+    input PNL;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign G = ~(GNH & (PNH | GNL));
+    assign P = ~(PNH | PNL);
+    specify
+        (GNH => G) = (0.101, 0.110);
+        (GNL => G) = (0.193, 0.106);
+        (PNH => G) = (0.203, 0.114);
+        (PNH => P) = (0.175, 0.077);
+        (PNL => P) = (0.165, 0.072);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module axc7t__fill_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
@@ -53,6 +115,32 @@ module axc7t__grey_aoi_1 (
         (GH => GN) = (0.188, 0.075);
         (GL => GN) = (0.206, 0.115);
         (PH => GN) = (0.190, 0.114);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module axc7t__grey_oai_1 (
+    G, GNH, GNL, PNH
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output G;
+    input GNH;
+    input GNL;
+    input PNH;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign G = ~(GNH & (PNH | GNL));
+    specify
+        (GNH => G) = (0.100, 0.108);
+        (GNL => G) = (0.190, 0.104);
+        (PNH => G) = (0.201, 0.113);
     endspecify
 endmodule
 `endcelldefine
@@ -117,5 +205,53 @@ module axc7t__tap_1 (
     inout VPWR;
     inout VGND;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module axc7t__xnor2_1 (
+    Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = ~(A ^ B);
+    specify
+        (A => Y) = (0.194, 0.159);
+        (B => Y) = (0.204, 0.165);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module axc7t__xor2_1 (
+    X, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A ^ B;
+    specify
+        (A => X) = (0.214, 0.180);
+        (B => X) = (0.210, 0.188);
+    endspecify
 endmodule
 `endcelldefine
