@@ -67,7 +67,7 @@ Internal energy
    The energy drawn from the supply over the edge's window, less the leakage of the final state over the window and, where the output rises, less C_load VDD^2. The input driver's energy is not included. An inverting cell's fall energy can be slightly negative, because the rising input pushes charge back into VPWR through the pfet's gate-to-source capacitance. Over a rise and a fall the sum is always positive. Energy is averaged over side states, since a power tool applies a group with no ``when`` to every state.
 
 Two outputs that switch on the same input edge
-   When A switches with B high, both outputs of ``axc7t__pg_1`` switch. The energy of that event is written in full into GN's group for A and again into PN's group for A when B is high, which is how ``signoff``'s arcs check compares each group with a simulation. A power tool that adds the groups of both outputs therefore counts that event twice. The adder's energy per add is measured on the extracted macro and does not rest on these groups.
+   When A switches with B high, both outputs of ``axc7t__pg_1`` switch. The energy of that event is written in full into GN's group for A and again into PN's group for A when B is high, which is how ``signoff``'s arcs check compares each group with a simulation. The same holds for PH in ``axc7t__black_aoi_1`` and PNH in ``axc7t__black_oai_1``, where both outputs switch in some side states and not in others. Those groups have no ``when``, so their energy is the mean over side states, and a single event can lie well away from it. A power tool that adds the groups of both outputs counts such an event twice. The adder's energy per add is measured on the extracted macro and does not rest on these groups.
 
 Tap and fill cells have no logic. Their Liberty cells hold only the area and the supply pins, their Verilog modules hold only the supply ports under ``USE_POWER_PINS``, and each has a ``[[cell]]`` entry in ``signoff/axc7t.toml`` with its reason.
 
@@ -132,7 +132,7 @@ The small-signal check works because the gate charge of the models is a function
 Cost
 ----
 
-Each ngspice process spends its first seconds reading the 2 MB of fet models in ``libs.tech/combined``. The cost of every run is read from ngspice's ``rusage all`` report at the start and end of the deck and printed by ``make lib``. The figures below come from ``.ci/run`` on a clean clone of the commit that added this document (before the budget below was restated), on 2 cores (``taskset -c 0,1``), where ``make lib`` ran 2 processes at a time.
+Each ngspice process spends its first seconds reading the 2 MB of fet models in ``libs.tech/combined``. The cost of every run is read from ngspice's ``rusage all`` report at the start and end of the deck and printed by ``make lib``. The figures below come from ``.ci/run`` on a clean clone of the commit that added the five central cells (a1fa15e), on 2 cores (``taskset -c 0,1``), where ``make lib`` ran 2 processes at a time. The ranges are over the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -144,21 +144,31 @@ Each ngspice process spends its first seconds reading the 2 MB of fet models in 
      - process (s)
    * - ``axc7t__inv_1``
      - 25
-     - 7.6 to 10.5
-     - 0.06 to 0.08
-     - 9 to 13
-   * - ``axc7t__grey_aoi_1``
+     - 6.2 to 9.7
+     - 0.06
+     - 8 to 11
+   * - ``axc7t__xor2_1``, ``axc7t__xnor2_1``
+     - 100
+     - 6.8 to 9.6
+     - 0.14 to 0.22
+     - 21 to 32
+   * - ``axc7t__grey_aoi_1``, ``axc7t__grey_oai_1``
      - 125
-     - 8.9 to 10.6
-     - 0.15
-     - 29 to 31
+     - 6.4 to 9.3
+     - 0.10 to 0.12
+     - 20 to 26
    * - ``axc7t__pg_1``
      - 150
-     - 9.8 to 11.0
-     - 0.17 to 0.23
-     - 38 to 45
+     - 6.9 to 8.9
+     - 0.14 to 0.19
+     - 29 to 39
+   * - ``axc7t__black_aoi_1``, ``axc7t__black_oai_1``
+     - 450
+     - 7.6 to 9.9
+     - 0.17 to 0.21
+     - 91 to 109
 
-A transient gives one point of the rise and fall tables for one side state. The process time includes reading the data files in Python. The characteriser took 142 s of that run's 224 s. A later ``.ci/run`` of the same characteriser on 2 cores took 101 s of 178 s, with model loads of 5.8 to 9.2 s and 0.04 to 0.16 s a transient, so the machine's speed varies by about a third from run to run. The budget below uses the slower run. With 6 processes at a time on 6 cores of the same machine the characteriser took 60 s.
+A transient gives one point of the rise and fall tables for one side state. The process time includes reading the data files in Python. The 24 processes took 1,046 s of CPU time, and the characteriser took 532 s of that run's 652 s. The two black cells alone took 623 s of the CPU time. Earlier runs of the first three cells showed the machine's speed varying by about a third from run to run (101 s and 142 s for the same characteriser on 2 cores).
 
 CI budget of the whole library
 ------------------------------
@@ -185,6 +195,6 @@ The architecture set 12 minutes on 2 cores for characterising the library at thr
    * - ``black_aoi_1``, ``black_oai_1``
      - 450 each
 
-That is 1,825 transients and 15 processes a corner. Taking each cell at the measured cost of the cell nearest in size (0.07 s a transient for the inverters and buffers, up to 0.22 s for the black cells) and 10 s a model load, it comes to about 480 s a corner, 24 CPU-minutes for three corners, and 12 minutes on 2 cores. The Razor flop adds four constraint tables of 3 by 3 points, one process each, found by bisection to 2 ps from the neighbouring point. With about six steps a point at 0.5 to 0.9 s a transient, that is about 150 s a corner with the model loads, and its delay tables add about 60 s, so about 5 minutes on 2 cores. The whole library then needs about 17 minutes on 2 cores, 5 minutes over the architecture's figure, and the CI total of the plan grows from 57 to about 62 minutes, past the 60-minute limit. The plan does not fit until one of the levers below is taken.
+That is 1,825 transients and 15 processes a corner. The eight cells built so far account for 1,525 of them and took 532 s on 2 cores at three corners, and the black cells cost what the estimate assumed (0.17 to 0.21 s a transient against 0.22 s). The seven cells still to come are small (300 transients a corner between them), so the row cells will need about 11 minutes on 2 cores, close to the estimate. The Razor flop adds four constraint tables of 3 by 3 points, one process each, found by bisection to 2 ps from the neighbouring point. With about six steps a point at 0.5 to 0.9 s a transient, that is about 150 s a corner with the model loads, and its delay tables add about 60 s, so about 5 minutes on 2 cores. The whole library then needs about 17 minutes on 2 cores, 5 minutes over the architecture's figure, and the CI total of the plan grows from 57 to about 62 minutes, past the 60-minute limit. The plan does not fit until one of the levers below is taken.
 
-The black cells are the largest item. Each has a fourth input that its GN output does not read (PL for the AOI form, PNL for the OAI form), and every state of it is simulated, because ``signoff`` compares each delay with the slowest side state of the whole cell. If that input's state proves to move the delay by less than the tolerance, both states need not be simulated, which would save 450 transients a corner. Otherwise the levers are a 4 by 4 table (36 % fewer transients) or a longer time step on the fast slews. A trial ``make lib`` with a 5 ps step throughout and the earlier, longer windows (not committed) took 30 % less CPU time and moved no delay or slew by more than a quarter of ``signoff``'s tolerance. The measured cost of the black cells in step 3 will decide.
+The black cells are the largest item. Each has a fourth input that its GN or G output does not read (PL for the AOI form, PNL for the OAI form), and every state of it is simulated, because ``signoff`` compares each delay with the slowest side state of the whole cell. Pairing the transients of the run above that differ only in that input's state, the unread input moved a GN or G delay or slew by at most 2.4 ps (1.6 %) in ``black_aoi_1`` and 1.1 ps (0.8 %) in ``black_oai_1``, at any corner. That reading was made once, on the data files in ``build/characterise``, and its script was not committed. Simulating one state of the unread input and taking the other from it would save 450 transients a corner, about a third of the row cells' time, at the cost of tables up to 1.6 % fast on those arcs. The other levers are a 4 by 4 table (36 % fewer transients) or a longer time step on the fast slews. A trial ``make lib`` with a 5 ps step throughout and the earlier, longer windows (not committed) took 30 % less CPU time and moved no delay or slew by more than a quarter of ``signoff``'s tolerance. No lever is taken yet. The choice is left to the Razor flop's step, whose constraint tables decide how much has to be saved.

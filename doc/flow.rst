@@ -35,6 +35,30 @@ The script's steps
 
 The seeds are fixed (``-or_seed 1`` for the router), and OpenROAD runs on one thread, so a run gives the same block every time.
 
+The block as routed
+-------------------
+
+``make libtest`` on the commit that added the five central cells gave the block below, and ``signoff run signoff/axc7t.toml`` on the same build passed routed with every one of its 14 items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - value
+   * - die, core
+     - 30.3 x 19.2 um, core 22.1 x 9.5 um
+   * - rows
+     - 4 rows of 48 sites
+   * - instances
+     - 80: the 11 row cells of the netlist, 8 taps from ``flow/taps.tcl``, 59 ``axc7t__fill_2`` and 4 ``axc7t__fill_1`` (the netlist's own tap and fills among them)
+   * - pins, nets
+     - 32 signal pins on met2 and met3, and VPWR and VGND on the met4 stripes; 32 signal nets
+   * - farthest cell from a tap
+     - ``grey_aoi_1``, 10.12 um
+   * - ``signoff`` routed
+     - every row cell used as now drawn, LVS with 64 devices matched, no violation in Magic's or KLayout's DRC
+
 What the flow checks itself
 ---------------------------
 
