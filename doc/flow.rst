@@ -58,6 +58,8 @@ The block as routed
      - ``grey_aoi_1``, 10.12 um
    * - ``signoff`` routed
      - every row cell used as now drawn, LVS with 64 devices matched, no violation in Magic's or KLayout's DRC
+   * - run time
+     - 2.8 s in OpenROAD and 3.4 s in KLayout's stream, in ``.ci/run`` on a clean clone of that commit on 2 cores; ``signoff``'s routed check took 15 s of the same run
 
 What the flow checks itself
 ---------------------------
