@@ -18,14 +18,14 @@ proc insert_taps {master_name max_pitch} {
         if {$last < $x0} {
             error "insert_taps: row [$row getName] is narrower than $master_name"
         }
-        set gaps [expr {max(1, int(ceil(double($last - $x0) / $pitch_limit)))}]
-        # positions round down to the site grid, so no gap grows past the limit
-        set step [expr {(($last - $x0) / $gaps / $site_width) * $site_width}]
+        # a tap at k/gaps of the span, rounded down to a site, is at most one site off, so the
+        # gaps are counted against the limit less one site
+        set span [expr {$last - $x0}]
+        set gaps [expr {max(1, int(ceil(double($span) / ($pitch_limit - $site_width))))}]
         set places {}
-        for {set k 0} {$k < $gaps} {incr k} {
-            lappend places [expr {$x0 + $k * $step}]
+        for {set k 0} {$k <= $gaps} {incr k} {
+            lappend places [expr {$x0 + (($k * $span) / ($gaps * $site_width)) * $site_width}]
         }
-        lappend places $last
         foreach x [lsort -integer -unique $places] {
             set inst [odb::dbInst_create $block $master "TAP_[$row getName]_$count"]
             $inst setOrient [$row getOrient]

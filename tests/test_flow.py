@@ -122,11 +122,17 @@ def test_flow_stops_on_a_bad_lef(tmp_path, capsys, case, message):
     assert not out.exists()
 
 
-def test_flow_stops_on_a_site_lef_without_the_site(tmp_path, capsys):
-    status = main(["libtest", "--lef", str(LEFS[0]), str(CASES / "cells.lef").replace("cells", "bad_size"),
-                   "--out", str(tmp_path / "libtest")])
+def test_flow_stops_on_a_garbled_site_lef(tmp_path, capsys):
+    status = main(["libtest", "--lef", str(LEFS[0]), str(CASES / "bad_size.lef"), "--out", str(tmp_path / "libtest")])
     assert status == 1
     assert "bad_size.lef:15: SIZE needs" in capsys.readouterr().err
+
+
+def test_flow_stops_on_a_site_lef_without_the_site(tmp_path, capsys):
+    status = main(["libtest", "--lef", str(LEFS[0]), str(LEFS[0]), "--out", str(tmp_path / "libtest")])
+    assert status == 1
+    assert "no SITE axc7t in" in capsys.readouterr().err
+    assert not (tmp_path / "libtest").exists()
 
 
 # taps
@@ -179,10 +185,14 @@ def test_read_def_stops_on_a_garbled_def(case, message):
         read_def((CASES / case).read_text(), read([CASES / "cells.lef"]), case)
 
 
-def test_insert_taps_on_long_rows(tmp_path):
+# 121 sites between the end taps: rounding each tap down to a site would once leave a last gap
+# of 28.06 um
+@pytest.mark.parametrize("core_right, taps", [(91.54, 5), (57.96, 4)])
+def test_insert_taps_on_long_rows(tmp_path, core_right, taps):
     out = tmp_path / "long_rows.def"
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), SITE_LEF=str(LEFS[1]), CELL_LEF=str(LEFS[0]),
-               NETLIST=str(CASES / "empty_block.v"), FLOW=str(ROOT / "flow"), OUT=str(out))
+               NETLIST=str(CASES / "empty_block.v"), FLOW=str(ROOT / "flow"), OUT=str(out),
+               CORE_RIGHT=str(core_right))
     result = subprocess.run([shutil.which("openroad") or "openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                              str(CASES / "long_rows.tcl")], env=env, cwd=tmp_path, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
@@ -191,8 +201,8 @@ def test_insert_taps_on_long_rows(tmp_path):
     assert len(rows) == 3
     for y in rows:
         starts = sorted(item.x0 for item in placed if item.y == y and item.master == TAP)
-        # 90.16 um of row: both ends and three taps between
-        assert len(starts) == 5 and starts[0] == pytest.approx(1.38) and starts[-1] == pytest.approx(91.54 - 0.92)
+        assert len(starts) == taps
+        assert starts[0] == pytest.approx(1.38) and starts[-1] == pytest.approx(core_right - 0.92)
         assert max(b - a for a, b in zip(starts, starts[1:])) <= 28.0
 
 

@@ -87,7 +87,10 @@ def libtest(root, config, out, lefs):
         if not (out / name).is_file():
             raise FlowError(f"openroad wrote no {out / name}")
     rows, placed = read_def((out / "libtest.def").read_text(), library, out / "libtest.def")
-    distance, farthest = tap_reach(rows, placed, TAP)[0]
+    reach = tap_reach(rows, placed, TAP)
+    if not reach:
+        raise FlowError(f"{out / 'libtest.def'} places no row cell besides taps")
+    distance, farthest = reach[0]
     if distance > TAP_REACH_UM:
         raise FlowError(f"{farthest} lies {distance} um from a tap in its row, more than {TAP_REACH_UM}")
 
