@@ -71,7 +71,7 @@ What the flow checks itself
 * After routing, every row cell must lie within 15 um of a tap in its own row (``src/axcarry/flow/placement.py``). The distance is that of the cell's farthest point from its nearest tap.
 * KLayout's stream stops if any path is relative or missing, or if a placed cell would fall back on its LEF abstract for want of a GDS.
 
-``tests/test_flow.py`` holds the cases: a cell at exactly 15.000 um and one at 15.005 um, seven garbled LEF files, six garbled DEF files, taps on rows of 90 um and of 57 um (where rounding each tap down to a site once left a last gap of 28.06 um), the netlist of the library (every row cell instantiated, every input on a port of its own) and the stream step's refusals.
+``tests/test_flow.py`` holds the cases: a cell at exactly 15.000 um and one at 15.005 um, eight garbled LEF files, six garbled DEF files, taps on rows of 90 um and of 57 um (where rounding each tap down to a site once left a last gap of 28.06 um), the netlist of the library (every row cell instantiated, every input on a port of its own) and the stream step's refusals.
 
 Not done here
 -------------

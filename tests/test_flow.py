@@ -50,6 +50,7 @@ def test_reader_reads_the_committed_library():
     ("wrong_end.lef", "wrong_end.lef:32: END A where PIN B is open"),
     ("no_semicolon.lef", "no_semicolon.lef:90: statement 'VERSION 5.7' has no ';'"),
     ("no_size.lef", "no_size.lef:74: MACRO case__tap_1 has no SIZE"),
+    ("cut_short.lef", "cut_short.lef: no END LIBRARY; the file is cut short"),
 ])
 def test_reader_stops_on_a_garbled_lef(case, message):
     with pytest.raises(LefError, match=re.escape(message)):

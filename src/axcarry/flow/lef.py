@@ -165,3 +165,5 @@ def parse(found, path, library):
     if stack:
         kind, name, line = stack[-1]
         raise LefError(f"{path}:{line}: {kind} {name} is never closed".replace("  ", " "))
+    if not ended:
+        raise LefError(f"{path}: no END LIBRARY; the file is cut short")
