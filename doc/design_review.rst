@@ -147,7 +147,7 @@ After the first cells were simulated beside the kit's, a move of every pfet to p
      - medium
      - A pfet grown into the gap, as the template allowed wherever no poly contact sits beside it, comes within 0.09 um of the full-width npc band (y = 1.00 to 1.37 um) once it reaches below y = 1.46 um. Grown to y = 1.40 um it breaks npc.4, which the kit's full KLayout deck flags and ``signoff``'s deck does not check.
      - A grown pfet stops at y = 1.46 um (W <= 0.685 um), and the template's margins hold that floor with a case just past it.
-     - Not covered yet. Step 4 adds the floor to ``src/axcarry/template.py`` with its test. No cell grows a pfet into the gap today: every pfet is 0.64 um wide in its band.
+     - ``pfet_floor`` in ``src/axcarry/template.py`` and its margin against npc.4. ``tests/test_template.py`` holds the floor at zero slack and a template 0.005 um past it (``test_grown_pfet_floor_clears_the_npc_band``, ``test_band_edge_just_past_its_rule_fails[pfet_floor]``), and ``tests/test_layout.py::test_grown_pfet_stops_at_the_floor`` has ``Cell.diffusion`` draw a strip at y = 1.46 um and refuse one at 1.455 um. No cell grows a pfet into the gap today.
    * - DR15
      - high
      - The case for hvt pfets claimed that 1.6 uW of standard-Vt leakage at 100 C outweighed the switching energy of a 1 ns period. It is 1.6 fJ a nanosecond, against about 26 fJ for one extracted inverter switching into four copies of itself.

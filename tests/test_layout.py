@@ -93,6 +93,18 @@ def test_diffusion_just_past_the_side_margin_fails():
         cell.diffusion("p", 0.135, 1.25)
 
 
+def test_grown_pfet_stops_at_the_floor():
+    cell = Cell("grown", sites=3)
+    cell.diffusion("p", 0.135, 0.815, bottom=1.46)
+    assert boxes(cell, "pdiff") == [(0.135, 1.46, 0.815, 2.145)]
+    with pytest.raises(ValueError, match="below the floor"):
+        cell.diffusion("p", 0.135, 0.815, bottom=1.455)
+    with pytest.raises(ValueError, match="does not fill"):
+        cell.diffusion("p", 0.135, 0.815, bottom=1.51)
+    with pytest.raises(ValueError, match="cannot grow"):
+        cell.diffusion("n", 0.135, 0.815, bottom=0.23)
+
+
 def test_pad_off_every_gate_fails():
     cell = Cell("pads", sites=3)
     cell.gate(0.475, kinds=("n",))

@@ -14,6 +14,7 @@ EDGES = {
     "nwell_bottom": ("nwell_bottom", +1),
     "poly_contact_bottom": ("poly_contact_bottom", -1),
     "pfet_bottom": ("pfet_bottom", -1),
+    "pfet_floor": ("pfet_floor", -1),
     "well_overhang": ("well_overhang", -1),
     "diff_margin": ("diff_margin", -1),
     "nsdm_top": ("nsdm_top", -1),
@@ -65,6 +66,7 @@ def test_band_edges_meet_their_rules():
     assert margins["nfet_top"][1] == pytest.approx(0.005)
     assert margins["pfet_bottom"][1] == pytest.approx(0)
     assert margins["diff_margin"][1] == pytest.approx(0)
+    assert margins["pfet_floor"][1] == pytest.approx(0)
 
 
 @pytest.mark.parametrize("edge", sorted(EDGES))
@@ -82,3 +84,11 @@ def test_nfet_band_width_is_fixed():
     assert AXC7T.pfet_width == pytest.approx(0.64)
     assert AXC7T.height == pytest.approx(2.38)
     assert AXC7T.height < 2.72
+
+
+def test_grown_pfet_floor_clears_the_npc_band():
+    # DR14: the npc band ends at 1.37 um, and a gate 0.09 um above it is the lowest allowed
+    assert AXC7T.npc_top == pytest.approx(1.37)
+    assert AXC7T.pfet_floor == pytest.approx(1.46)
+    assert AXC7T.pfet_top - AXC7T.pfet_floor == pytest.approx(0.685)
+    assert replace(AXC7T, pfet_floor=1.455).margins()["pfet_floor"][1] == pytest.approx(-GRID)

@@ -14,12 +14,14 @@ RULES = {
     "diff/tap.8": 0.18,  # nwell enclosure of pdiff
     "diff/tap.9": 0.34,  # ndiff spacing to nwell
     "licon.14": 0.19,  # poly contact spacing to diffusion
+    "licon.15": 0.10,  # npc enclosure of a poly contact
     "licon.9+psdm.5a": 0.235,  # poly contact spacing to pdiff
     "met1.1": 0.14,  # met1 width
     "met1.2": 0.14,  # met1 spacing
     "li.6": 0.0561,  # li1 area
     "nsd.2": 0.38,  # implant spacing, nsdm and psdm alike
     "nsd.5a": 0.125,  # implant enclosure of a tap
+    "npc.4": 0.09,  # npc spacing to a gate
 }
 
 
@@ -37,6 +39,7 @@ class Template:
     nfet_top: float = 0.655
     pfet_bottom: float = 1.505
     pfet_top: float = 2.145
+    pfet_floor: float = 1.46  # lowest edge of a pfet grown into the gap
     gate_length: float = 0.15
     contact: float = 0.17
     poly_contact_bottom: float = 1.10
@@ -60,6 +63,10 @@ class Template:
     @property
     def poly_contact_top(self):
         return round(self.poly_contact_bottom + self.contact, 4)
+
+    @property
+    def npc_top(self):
+        return round(self.poly_contact_top + RULES["licon.15"], 4)
 
     def met1_tracks(self):
         count = round(self.height / self.track_pitch)
@@ -95,6 +102,8 @@ class Template:
                                     self.poly_contact_bottom - self.nfet_top - RULES["licon.14"]),
             "pfet_bottom": ("licon.9+psdm.5a poly contact to pdiff",
                             self.pfet_bottom - self.poly_contact_top - RULES["licon.9+psdm.5a"]),
+            "pfet_floor": ("npc.4 npc band to a grown pfet's gate",
+                           self.pfet_floor - self.npc_top - RULES["npc.4"]),
             "well_overhang": ("diff/tap.8 nwell over pdiff at a row's end",
                               self.diff_margin + self.well_overhang - RULES["diff/tap.8"]),
             "diff_margin": ("diff/tap.3 across an abutment",

@@ -10,7 +10,7 @@ POLY_CONTACT_SIDE = 0.05  # licon.8
 DIFF_CONTACT_SIDE = 0.04  # licon.5a
 DIFF_CONTACT_END = 0.06  # licon.5c
 TAP_CONTACT_END = 0.12  # licon.7
-NPC_ENCLOSURE = 0.10  # licon.15
+NPC_ENCLOSURE = RULES["licon.15"]
 LI_SPACING = 0.17  # li.3
 
 DIFFUSION = {"n": "ndiff", "p": "pdiff"}
@@ -89,12 +89,26 @@ class Cell:
         y0, y1 = self.contact_row(kind)
         return on_grid(y0 - LI_END), on_grid(y1 + LI_END)
 
-    def diffusion(self, kind, x0, x1):
-        """A diffusion strip across its band; gates drawn over it become devices."""
+    def diffusion(self, kind, x0, x1, bottom=None):
+        """A diffusion strip across its band; gates drawn over it become devices.
+
+        A pfet strip may grow down into the gap to bottom, never below the template's floor,
+        which keeps its gates npc.4 clear of the npc band. The caller keeps it away from poly
+        contacts (licon.9). nfets never grow: the nwell leaves them 0.005 um.
+        """
         margin = self.t.diff_margin
         if x0 < margin - 1e-9 or x1 > self.width - margin + 1e-9:
             raise ValueError(f"{self.name}: diffusion {x0}..{x1} closer than {margin} um to a side")
-        bottom, top = self.band(kind)
+        band_bottom, top = self.band(kind)
+        if bottom is None:
+            bottom = band_bottom
+        elif kind != "p":
+            raise ValueError(f"{self.name}: an {kind} strip cannot grow out of its band")
+        elif bottom < self.t.pfet_floor - 1e-9:
+            raise ValueError(f"{self.name}: pfet strip down to y = {bottom} is below the floor "
+                             f"y = {self.t.pfet_floor} (npc.4)")
+        elif bottom > band_bottom + 1e-9:
+            raise ValueError(f"{self.name}: pfet strip from y = {bottom} does not fill its band")
         self.paint(DIFFUSION[kind], x0, bottom, x1, top)
 
     def poly(self, x0, y0, x1, y1):
