@@ -86,10 +86,18 @@ def test_read_cell(nand):
     ("unbalanced.toml", "ends too early"),
     ("not_toml.toml", "cell.toml"),
     ("no_logic_with_pins.toml", "has no_logic but also signal pins"),
+    ("sequential_with_function.toml", "no function or no_logic beside it"),
+    ("sequential_not_text.toml", "sequential takes a description"),
 ])
 def test_bad_cell_description_fails(nand, toml, message):
     with pytest.raises(CellError, match=re.escape(message)):
         read_nand(nand, toml)
+
+
+def test_sequential_cell_has_no_function(nand):
+    view = read_nand(nand, "sequential.toml")
+    assert view.sequential.startswith("Y holds A")
+    assert view.functions == {}
 
 
 def test_missing_cell_description_fails(nand):

@@ -60,6 +60,12 @@ def main(argv=None):
         figures = characterise(view, corner, netlist, runs / corner.name / view.name)
         return figures, time.monotonic() - begun
 
+    # Storage cells are characterised by the sequential benches, which are not written yet,
+    # so they stay out of the Liberty and the Verilog and their items stay on signoff/pending.
+    for view in views:
+        if view.sequential:
+            print(f"{view.name}: sequential, left out of the Liberty and the Verilog")
+    views = [view for view in views if not view.sequential]
     jobs = [(view, corner) for corner in covered for view in views if not view.no_logic]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [(view, corner, pool.submit(one, view, corner)) for view, corner in jobs]

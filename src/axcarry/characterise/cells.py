@@ -33,6 +33,7 @@ class CellView:
     width: float = 0.0
     height: float = 0.0
     no_logic: str = ""
+    sequential: str = ""  # a storage cell, which this characteriser leaves out
 
     @property
     def area(self):
@@ -119,13 +120,20 @@ def read_cell(cell, root, schematic=None, lef=None):
         outputs=[name for name in order if directions[name] == "O"],
         supplies=[name for name in order if directions[name] == "B"],
         no_logic=data.get("no_logic", ""),
+        sequential=data.get("sequential", ""),
     )
     unknown = [name for name in view.supplies if name not in SUPPLIES]
     if unknown:
         raise CellError(f"{cell}: inout ports {unknown} are not supplies the characteriser knows")
 
     functions = data.get("function", {})
-    if view.no_logic:
+    if view.sequential:
+        if not isinstance(view.sequential, str) or view.no_logic or functions:
+            raise CellError(f"{cell}: sequential takes a description of the storage, "
+                            "and no function or no_logic beside it")
+        if not view.inputs or not view.outputs:
+            raise CellError(f"{cell}: is sequential but has no signal pins")
+    elif view.no_logic:
         if functions or view.inputs or view.outputs:
             raise CellError(f"{cell}: has no_logic but also signal pins or functions")
     else:

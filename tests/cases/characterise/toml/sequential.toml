@@ -1,0 +1,1 @@
+sequential = "Y holds A from the rising edge of B"
