@@ -28,11 +28,11 @@ C {lab_pin.sym} 900 -400 0 1 {name=l16 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -400 0 0 {name=MP5 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -400 0 0 {name=l17 lab=MB}
 C {lab_pin.sym} 1160 -370 0 1 {name=l18 lab=m1}
-C {lab_pin.sym} 1160 -430 0 1 {name=l19 lab=VPWR}
+C {lab_pin.sym} 1160 -430 0 1 {name=l19 lab=M}
 C {lab_pin.sym} 1160 -400 0 1 {name=l20 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MP6 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l21 lab=CKN}
-C {lab_pin.sym} 1420 -370 0 1 {name=l22 lab=M}
+C {lab_pin.sym} 1420 -370 0 1 {name=l22 lab=VPWR}
 C {lab_pin.sym} 1420 -430 0 1 {name=l23 lab=m1}
 C {lab_pin.sym} 1420 -400 0 1 {name=l24 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -400 0 0 {name=MP7 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -48,11 +48,11 @@ C {lab_pin.sym} 120 -240 0 1 {name=l32 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -240 0 0 {name=MP9 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -240 0 0 {name=l33 lab=Q}
 C {lab_pin.sym} 380 -210 0 1 {name=l34 lab=s1}
-C {lab_pin.sym} 380 -270 0 1 {name=l35 lab=VPWR}
+C {lab_pin.sym} 380 -270 0 1 {name=l35 lab=S}
 C {lab_pin.sym} 380 -240 0 1 {name=l36 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -240 0 0 {name=MP10 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -240 0 0 {name=l37 lab=CKP}
-C {lab_pin.sym} 640 -210 0 1 {name=l38 lab=S}
+C {lab_pin.sym} 640 -210 0 1 {name=l38 lab=VPWR}
 C {lab_pin.sym} 640 -270 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 640 -240 0 1 {name=l40 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -240 0 0 {name=MP11 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -73,11 +73,11 @@ C {lab_pin.sym} 1420 -240 0 1 {name=l52 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -240 0 0 {name=MP14 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 -240 0 0 {name=l53 lab=SHB}
 C {lab_pin.sym} 1680 -210 0 1 {name=l54 lab=h1}
-C {lab_pin.sym} 1680 -270 0 1 {name=l55 lab=VPWR}
+C {lab_pin.sym} 1680 -270 0 1 {name=l55 lab=SH}
 C {lab_pin.sym} 1680 -240 0 1 {name=l56 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -80 0 0 {name=MP15 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -80 0 0 {name=l57 lab=WIN}
-C {lab_pin.sym} 120 -50 0 1 {name=l58 lab=SH}
+C {lab_pin.sym} 120 -50 0 1 {name=l58 lab=VPWR}
 C {lab_pin.sym} 120 -110 0 1 {name=l59 lab=h1}
 C {lab_pin.sym} 120 -80 0 1 {name=l60 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -80 0 0 {name=MP16 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -122,13 +122,13 @@ C {lab_pin.sym} 900 230 0 1 {name=l91 lab=VGND}
 C {lab_pin.sym} 900 200 0 1 {name=l92 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 200 0 0 {name=l93 lab=CKP}
-C {lab_pin.sym} 1160 170 0 1 {name=l94 lab=M}
+C {lab_pin.sym} 1160 170 0 1 {name=l94 lab=VGND}
 C {lab_pin.sym} 1160 230 0 1 {name=l95 lab=m2}
 C {lab_pin.sym} 1160 200 0 1 {name=l96 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l97 lab=MB}
 C {lab_pin.sym} 1420 170 0 1 {name=l98 lab=m2}
-C {lab_pin.sym} 1420 230 0 1 {name=l99 lab=VGND}
+C {lab_pin.sym} 1420 230 0 1 {name=l99 lab=M}
 C {lab_pin.sym} 1420 200 0 1 {name=l100 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 200 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 200 0 0 {name=l101 lab=CKP}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 120 390 0 1 {name=l107 lab=VGND}
 C {lab_pin.sym} 120 360 0 1 {name=l108 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 360 360 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 360 0 0 {name=l109 lab=CKN}
-C {lab_pin.sym} 380 330 0 1 {name=l110 lab=S}
+C {lab_pin.sym} 380 330 0 1 {name=l110 lab=VGND}
 C {lab_pin.sym} 380 390 0 1 {name=l111 lab=s2}
 C {lab_pin.sym} 380 360 0 1 {name=l112 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 360 0 0 {name=l113 lab=Q}
 C {lab_pin.sym} 640 330 0 1 {name=l114 lab=s2}
-C {lab_pin.sym} 640 390 0 1 {name=l115 lab=VGND}
+C {lab_pin.sym} 640 390 0 1 {name=l115 lab=S}
 C {lab_pin.sym} 640 360 0 1 {name=l116 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 880 360 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 360 0 0 {name=l117 lab=WIN}
@@ -167,13 +167,13 @@ C {lab_pin.sym} 1420 390 0 1 {name=l127 lab=VGND}
 C {lab_pin.sym} 1420 360 0 1 {name=l128 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 360 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 360 0 0 {name=l129 lab=WINB}
-C {lab_pin.sym} 1680 330 0 1 {name=l130 lab=SH}
+C {lab_pin.sym} 1680 330 0 1 {name=l130 lab=VGND}
 C {lab_pin.sym} 1680 390 0 1 {name=l131 lab=h2}
 C {lab_pin.sym} 1680 360 0 1 {name=l132 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 520 0 0 {name=l133 lab=SHB}
 C {lab_pin.sym} 120 490 0 1 {name=l134 lab=h2}
-C {lab_pin.sym} 120 550 0 1 {name=l135 lab=VGND}
+C {lab_pin.sym} 120 550 0 1 {name=l135 lab=SH}
 C {lab_pin.sym} 120 520 0 1 {name=l136 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=MN16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 520 0 0 {name=l137 lab=Q}

@@ -1,0 +1,316 @@
+from axcarry.layout import Cell
+
+# Blocks from left to right: master latch, MB inverter, clock buffer, slave latch, Q inverter,
+# AOI22, SHB inverter, shadow latch (mirrored), WINB inverter. Every pair of latch devices on
+# one clock phase shares a column, with the feedback stacks turned so that the clocked device
+# sits at the rail:
+#   n: DN | TN | X | DATA | x | TP | VGND     p: VPWR | TN | x | DATA | X | TP | DN
+# DN (D, MB, D) and X (M, S, SH) cross. DN runs in li1 on the high channel, from a strap at
+# its nfet up to its pfet; X climbs a strap to the pad row and reaches its pfet over met1.
+# The data gate takes its net in li1 on the low channel from the inverter beside the latch.
+# D crosses the cell on met1 track 0.51 from the master to the shadow latch.
+
+# rows and channels (um)
+N_LI = (0.255, 0.585)
+N_CUT = (0.335, 0.505)
+P_LI = (1.785, 2.115)
+P_CUT = (1.865, 2.035)
+LOW = (0.755, 0.925)
+HIGH = (1.445, 1.615)
+PAD_CUT = (1.10, 1.27)
+PAD_TALL = (1.02, 1.35)
+STRAP_TOP = 1.275  # X's strap stops under the high channel
+
+# mcon centres, one per row, and met1 track centres
+VIA_Y = {"n": 0.495, "low": 0.84, "pad": 1.185, "high": 1.53, "p": 1.885}
+TRACK = {1: 0.51, 2: 0.85, 3: 1.19, 4: 1.53, 5: 1.87}
+
+HALF = 0.085
+VIA_X, VIA_Y_HALF = 0.145, 0.115  # met1 round an mcon: 0.06 past it in x, 0.03 in y
+WIRE = 0.07
+
+# latch columns and pads, from the DN contact
+LATCH = {"c0": 0.0, "g0": 0.42, "c1": 0.85, "g1": 1.065, "c2": 1.30, "g2": 1.69, "c3": 1.905,
+         "p0": 0.42, "p1": 1.27, "p2": 1.77}
+BREAK = 0.52  # contact to contact across a diffusion break
+END = 0.125  # diffusion past a contact's centre
+
+
+class Razor:
+    def __init__(self, sites):
+        self.cell = Cell("axc7t__razor_1", sites=sites)
+        self.cell.has_pads = True
+
+    # li1
+    def li(self, x0, y0, x1, y1):
+        self.cell.li(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def strap(self, x, y0, y1):
+        self.li(x - HALF, y0, x + HALF, y1)
+
+    def run(self, x0, x1, span):
+        self.li(min(x0, x1) - HALF, span[0], max(x0, x1) + HALF, span[1])
+
+    # devices
+    def diffusion(self, x0, x1):
+        for kind in ("n", "p"):
+            self.cell.diffusion(kind, x0 - END, x1 + END)
+
+    def contact(self, kind, x, rail=False):
+        cut, li = (N_CUT, N_LI) if kind == "n" else (P_CUT, P_LI)
+        self.cell.paint("ndc" if kind == "n" else "pdc", x - HALF, cut[0], x + HALF, cut[1])
+        y0, y1 = li
+        if rail and kind == "n":
+            y0 = 0
+        elif rail:
+            y1 = self.cell.t.height
+        self.strap(x, y0, y1)
+
+    def output(self, x):
+        """n and p contacts at x joined by a strap across the gap."""
+        self.contact("n", x)
+        self.contact("p", x)
+        self.strap(x, N_LI[0], P_LI[1])
+
+    def pad(self, x, gate, shape="tall"):
+        """A poly contact at x on the gate at `gate`; a wide pad lets a channel pass by."""
+        cell = self.cell
+        cell.paint("pc", x - HALF, PAD_CUT[0], x + HALF, PAD_CUT[1])
+        cell.poly(min(x - 0.135, gate - 0.075), PAD_TALL[0], max(x + 0.135, gate + 0.075), PAD_TALL[1])
+        if shape == "tall":
+            self.strap(x, *PAD_TALL)
+        else:
+            self.li(x - 0.165, PAD_CUT[0], x + 0.165, PAD_CUT[1])
+
+    # met1
+    def via(self, x, row):
+        y = VIA_Y[row]
+        self.cell.paint("metal1", x - VIA_X, y - VIA_Y_HALF, x + VIA_X, y + VIA_Y_HALF)
+        self.cell.paint("viali", x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def wire(self, x0, x1, track):
+        y = TRACK[track]
+        self.cell.paint("metal1", min(x0, x1) - WIRE, y - WIRE, max(x0, x1) + WIRE, y + WIRE)
+
+    def drop(self, x, y0, y1):
+        self.cell.paint("metal1", x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
+
+
+def latch(r, at, flip, dn_pad_feed=None):
+    """Columns of a latch from its DN contact at x = at, running right, or left with flip."""
+    sign = -1 if flip else 1
+    x = {name: round(at + sign * value, 4) for name, value in LATCH.items()}
+    r.diffusion(min(x["c0"], x["c3"]), max(x["c0"], x["c3"]))
+    for gate in ("g0", "g1", "g2"):
+        r.cell.gate(x[gate])
+
+    # DN: strap at its nfet, high channel, stub to its pfet
+    r.contact("n", x["c0"])
+    r.contact("p", x["c3"])
+    r.strap(x["c0"], N_LI[0], HIGH[1])
+    r.run(x["c0"], x["c3"], HIGH)
+    r.strap(x["c3"], HIGH[0], P_LI[0])
+
+    # X: strap to the pad row, met1 over to its pfet
+    r.contact("n", x["c1"])
+    r.contact("p", x["c2"])
+    r.strap(x["c1"], N_LI[0], STRAP_TOP)
+    r.via(x["c1"], "pad")
+    r.wire(x["c1"], x["c2"], 3)
+    r.drop(x["c2"], TRACK[3], TRACK[5])
+    r.via(x["c2"], "p")
+
+    # rails
+    r.contact("p", x["c0"], rail=True)
+    r.contact("n", x["c3"], rail=True)
+
+    # pads: the data gate reaches down to the low channel
+    r.pad(x["p0"], x["g0"], "wide")
+    r.pad(x["p1"], x["g1"], "wide")
+    r.pad(x["p2"], x["g2"], "wide")
+    r.strap(x["p1"], LOW[0], PAD_CUT[0])
+    return x
+
+
+def aligned(x, offset=0.0):
+    """The least x' >= x that puts x' + offset on a pin track."""
+    k = -(-(x + offset - 0.23 - 1e-9) // 0.46)
+    return round(0.23 + 0.46 * k - offset, 4)
+
+
+def draw(sites=36):
+    r = Razor(sites)
+    cell = r.cell
+    cell.rails()
+    cell.wells()
+
+    # master latch
+    m = latch(r, 0.26, flip=False)
+    r.via(m["c0"], "n")  # D onto track 0.51
+
+    # MB inverter: M drops to li beside the latch and reaches the pad on the high channel
+    drop_m = m["c3"] + 0.34
+    rail_m = drop_m + 0.34
+    inv_m = {"r": rail_m, "g": rail_m + 0.215, "o": rail_m + 0.43, "pad": rail_m + 0.01}
+    r.diffusion(inv_m["r"], inv_m["o"])
+    cell.gate(inv_m["g"])
+    r.contact("n", inv_m["r"], rail=True)
+    r.contact("p", inv_m["r"], rail=True)
+    r.output(inv_m["o"])
+    r.pad(inv_m["pad"], inv_m["g"], "wide")
+    r.wire(m["c2"], drop_m, 5)
+    r.via(drop_m, "p")
+    r.strap(drop_m, HIGH[0], VIA_Y["p"] + HALF)
+    r.run(drop_m, inv_m["pad"], HIGH)
+    r.strap(inv_m["pad"], PAD_CUT[1], HIGH[0])
+    r.run(m["p1"], inv_m["o"], LOW)  # MB to the master's data gate
+
+    # clock buffer: CKN | CLK | rails | CKN | CKP
+    ckn = inv_m["o"] + BREAK
+    clk_pad = ckn + 0.42
+    ckn_pad = ckn + 0.90
+    rail_c = ckn + 0.66
+    ckp = ckn + 1.24
+    r.diffusion(ckn, ckp)
+    cell.gate(clk_pad)
+    cell.gate(ckn_pad)
+    r.output(ckn)
+    r.output(ckp)
+    r.contact("n", rail_c, rail=True)
+    r.contact("p", rail_c, rail=True)
+    r.pad(clk_pad, clk_pad, "wide")
+    r.strap(clk_pad, PAD_CUT[1], HIGH[1])  # CLK's pin on the high channel
+    clk_pin = aligned(ckn + 0.34)
+    r.run(clk_pad, clk_pin, HIGH)
+    r.pad(ckn_pad, ckn_pad)
+    r.run(ckn, ckn_pad, LOW)
+    r.strap(ckn_pad, LOW[0], PAD_TALL[0])
+
+    # slave latch
+    s = latch(r, ckp + BREAK, flip=False)
+
+    # Q inverter
+    rail_q = s["c3"] + BREAK
+    inv_q = {"r": rail_q, "g": rail_q + 0.215, "o": rail_q + 0.43, "pad": rail_q + 0.01}
+    r.diffusion(inv_q["r"], inv_q["o"])
+    cell.gate(inv_q["g"])
+    r.contact("n", inv_q["r"], rail=True)
+    r.contact("p", inv_q["r"], rail=True)
+    r.output(inv_q["o"])
+    r.pad(inv_q["pad"], inv_q["g"], "wide")
+    r.run(s["p1"], inv_q["o"], LOW)  # Q to the slave's data gate
+
+    # AOI22, gates SH, Q, S, SHB
+    a0 = aligned(inv_q["o"] + BREAK, 1.035)
+    a = {"a0": a0, "sh": a0 + 0.215, "a1": a0 + 0.43, "q": a0 + 0.695, "a2": a0 + 1.035,
+         "s": a0 + 1.455, "s_pad": a0 + 1.48, "a3": a0 + 1.685, "shb": a0 + 1.90,
+         "shb_pad": a0 + 2.025, "a4": a0 + 2.115}
+    r.diffusion(a["a0"], a["a4"])
+    for gate in ("sh", "q", "s", "shb"):
+        cell.gate(a[gate])
+    r.contact("n", a["a0"], rail=True)
+    r.contact("n", a["a4"], rail=True)
+    r.contact("n", a["a2"])
+    r.contact("p", a["a1"], rail=True)
+    for name in ("a0", "a2", "a4"):
+        r.contact("p", a[name])
+        r.via(a[name], "p")
+    r.wire(a["a0"], a["a4"], 5)  # e1
+    r.contact("p", a["a3"])
+    r.strap(a["a2"], N_LI[0], HIGH[1])  # ERR
+    r.run(a["a2"], a["a3"], HIGH)
+    r.strap(a["a3"], HIGH[0], P_LI[0])
+    r.pad(a["sh"], a["sh"], "wide")
+    r.pad(a["q"], a["q"])
+    r.strap(a["q"], LOW[0], PAD_TALL[0])
+    r.run(inv_q["o"], a["q"], LOW)  # Q
+    r.pad(a["s_pad"], a["s"], "wide")
+    r.pad(a["shb_pad"], a["shb"], "wide")
+
+    # SHB inverter: SHB | SH | rails
+    o_sh = a["a4"] + BREAK
+    inv_sh = {"o": o_sh, "g": o_sh + 0.215, "r": o_sh + 0.43, "pad": o_sh + 0.42}
+    r.diffusion(inv_sh["o"], inv_sh["r"])
+    cell.gate(inv_sh["g"])
+    r.output(inv_sh["o"])
+    r.contact("n", inv_sh["r"], rail=True)
+    r.contact("p", inv_sh["r"], rail=True)
+    r.pad(inv_sh["pad"], inv_sh["g"], "wide")
+    r.run(a["shb_pad"], inv_sh["o"], PAD_CUT)  # SHB to the AOI
+
+    # shadow latch, mirrored: its DN contact is its rightmost column
+    h = latch(r, inv_sh["r"] + BREAK + LATCH["c3"], flip=True)
+    r.run(inv_sh["o"], h["p1"], LOW)  # SHB to the shadow's data gate
+    r.via(h["c0"], "n")  # D from track 0.51
+
+    # WINB inverter: WINB | WIN | rails, WIN's pin on the pad row beyond
+    o_w = h["c0"] + BREAK
+    inv_w = {"o": o_w, "g": o_w + 0.215, "pad": o_w + 0.43, "r": o_w + 0.45}
+    r.diffusion(inv_w["o"], inv_w["r"])
+    cell.gate(inv_w["g"])
+    r.output(inv_w["o"])
+    r.contact("n", inv_w["r"], rail=True)
+    r.contact("p", inv_w["r"], rail=True)
+    r.pad(inv_w["pad"], inv_w["g"])
+    win_pin = aligned(inv_w["pad"])
+    r.run(inv_w["pad"], win_pin, PAD_TALL)
+
+    # met1: D along track 0.51
+    r.wire(m["c0"], h["c0"], 1)
+
+    # CKN: buffer output to the master's first gate, the CKP inverter and the slave's last gate
+    r.via(ckn, "low")
+    r.wire(m["p0"], s["p2"], 2)
+    for x in (m["p0"], s["p2"]):
+        r.drop(x, TRACK[2], TRACK[3])
+        r.via(x, "pad")
+
+    # CKP: master's last gate and slave's first gate along track 1.19
+    r.via(ckp, "pad")
+    r.wire(m["p2"], s["p0"], 3)
+    r.via(m["p2"], "pad")
+    r.via(s["p0"], "pad")
+
+    # MB: from the inverter on track 1.87 to the slave's high channel
+    mb_drop = s["c0"] - 0.05
+    r.run(mb_drop, s["c0"], HIGH)
+    r.via(inv_m["o"], "p")
+    r.wire(inv_m["o"], mb_drop, 5)
+    r.drop(mb_drop, TRACK[4], TRACK[5])
+    r.via(mb_drop, "high")
+
+    # S: slave to its inverter's pad, then on track 1.53 to the AOI
+    s_turn = inv_q["o"] + 0.07
+    r.wire(s["c2"], s_turn, 5)
+    r.drop(inv_q["pad"], TRACK[3], TRACK[5])
+    r.via(inv_q["pad"], "pad")
+    r.drop(s_turn, TRACK[4], TRACK[5])
+    r.wire(s_turn, a["s_pad"], 4)
+    r.drop(a["s_pad"], TRACK[3], TRACK[4])
+    r.via(a["s_pad"], "pad")
+
+    # SH: shadow to its inverter's pad, then on track 0.85 to the AOI
+    r.wire(inv_sh["pad"], h["c2"], 5)
+    r.drop(inv_sh["pad"], TRACK[2], TRACK[5])
+    r.via(inv_sh["pad"], "pad")
+    r.wire(a["sh"], inv_sh["pad"], 2)
+    r.drop(a["sh"], TRACK[2], TRACK[3])
+    r.via(a["sh"], "pad")
+
+    # WIN and WINB to the shadow latch
+    r.via(inv_w["pad"], "pad")
+    r.wire(h["p0"], win_pin, 3)
+    r.via(h["p0"], "pad")
+    r.via(inv_w["o"], "low")
+    r.wire(h["p2"], inv_w["o"], 2)
+    r.drop(h["p2"], TRACK[2], TRACK[3])
+    r.via(h["p2"], "pad")
+
+    # pins
+    cell.pin("D", 0.23, 0.51)
+    cell.pin("CLK", clk_pin, 1.53)
+    cell.pin("ERR", round(a["a2"], 4), 1.19, "output")
+    cell.pin("WIN", win_pin, 1.19)
+    cell.pin("Q", aligned(inv_q["o"]), TRACK[2], "output")
+    cell.supply_ports()
+    return cell
