@@ -153,3 +153,16 @@ def test_pad_that_only_touches_a_gate_fails():
     with pytest.raises(ValueError, match="meets no gate"):
         cell.pad(0.54, reach=0.54)
     cell.pad(0.545, reach=0.545)
+
+
+def test_mcon_pad_encloses_the_cut():
+    cell = Cell("one_mcon", sites=2)
+    cell.mcon(0.46, 1.19)
+    (cut,) = boxes(cell, "viali")
+    (pad,) = boxes(cell, "metal1")
+    assert cut == pytest.approx((0.375, 1.105, 0.545, 1.275))
+    # met1.5 in x, met1.4 in y
+    assert cut[0] - pad[0] == pytest.approx(0.06)
+    assert pad[2] - cut[2] == pytest.approx(0.06)
+    assert cut[1] - pad[1] == pytest.approx(0.03)
+    assert pad[3] - cut[3] == pytest.approx(0.03)

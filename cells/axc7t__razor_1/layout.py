@@ -26,7 +26,6 @@ VIA_Y = {"n": 0.495, "low": 0.84, "pad": 1.185, "high": 1.53, "p": 1.885}
 TRACK = {1: 0.51, 2: 0.85, 3: 1.19, 4: 1.53, 5: 1.87}
 
 HALF = 0.085
-VIA_X, VIA_Y_HALF = 0.145, 0.115  # met1 round an mcon: 0.06 past it in x, 0.03 in y
 WIRE = 0.07
 
 # latch columns and pads, from the DN contact
@@ -84,16 +83,14 @@ class Razor:
 
     # met1
     def via(self, x, row):
-        y = VIA_Y[row]
-        self.cell.paint("metal1", x - VIA_X, y - VIA_Y_HALF, x + VIA_X, y + VIA_Y_HALF)
-        self.cell.paint("viali", x - HALF, y - HALF, x + HALF, y + HALF)
+        self.cell.mcon(x, VIA_Y[row])
 
     def wire(self, x0, x1, track):
         y = TRACK[track]
-        self.cell.paint("metal1", min(x0, x1) - WIRE, y - WIRE, max(x0, x1) + WIRE, y + WIRE)
+        self.cell.metal(min(x0, x1) - WIRE, y - WIRE, max(x0, x1) + WIRE, y + WIRE)
 
     def drop(self, x, y0, y1):
-        self.cell.paint("metal1", x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
+        self.cell.metal(x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
 
 
 def latch(r, at, flip, dn_pad_feed=None):
@@ -138,7 +135,7 @@ def aligned(x, offset=0.0):
     return round(0.23 + 0.46 * k - offset, 4)
 
 
-def draw(sites=36):
+def draw(sites=35):
     r = Razor(sites)
     cell = r.cell
     cell.rails()
@@ -243,17 +240,17 @@ def draw(sites=36):
     r.run(inv_sh["o"], h["p1"], LOW)  # SHB to the shadow's data gate
     r.via(h["c0"], "n")  # D from track 0.51
 
-    # WINB inverter: WINB | WIN | rails, WIN's pin on the pad row beyond
-    o_w = h["c0"] + BREAK
-    inv_w = {"o": o_w, "g": o_w + 0.215, "pad": o_w + 0.43, "r": o_w + 0.45}
-    r.diffusion(inv_w["o"], inv_w["r"])
+    # WINB inverter: rails | WIN | WINB, the pad on a pin track
+    rail_w = h["c0"] + BREAK
+    pad_w = aligned(rail_w + 0.085)
+    inv_w = {"r": pad_w - 0.085, "g": pad_w + 0.13, "pad": pad_w, "o": pad_w + 0.43}
+    r.diffusion(inv_w["r"], inv_w["o"])
     cell.gate(inv_w["g"])
-    r.output(inv_w["o"])
     r.contact("n", inv_w["r"], rail=True)
     r.contact("p", inv_w["r"], rail=True)
+    r.output(inv_w["o"])
     r.pad(inv_w["pad"], inv_w["g"])
-    win_pin = aligned(inv_w["pad"])
-    r.run(inv_w["pad"], win_pin, PAD_TALL)
+    win_pin = inv_w["pad"]
 
     # met1: D along track 0.51
     r.wire(m["c0"], h["c0"], 1)

@@ -12,6 +12,8 @@ DIFF_CONTACT_END = 0.06  # licon.5c
 TAP_CONTACT_END = 0.12  # licon.7
 NPC_ENCLOSURE = 0.10  # licon.15
 LI_SPACING = 0.17  # li.3
+MCON_END = 0.06  # met1.5: met1 past an mcon on two opposite sides
+MCON_SIDE = 0.03  # met1.4
 
 DIFFUSION = {"n": "ndiff", "p": "pdiff"}
 DIFF_CONTACT = {"n": "ndc", "p": "pdc"}
@@ -159,6 +161,19 @@ class Cell:
         y0, y1 = self.t.poly_contact_bottom, self.t.poly_contact_top
         self.poly(gate_left - gate_half, y0 - POLY_CONTACT_END, gate_right + gate_half, y1 + POLY_CONTACT_END)
         self.row_poly.append((gate_left - gate_half, gate_right + gate_half))
+
+    def mcon(self, x, y):
+        """An mcon centred at (x, y) with met1 0.06 um past it in x and 0.03 um in y.
+
+        That met1 alone is under met1.6's area (0.083 um2), so it must join a wire.
+        """
+        half = self.t.contact / 2
+        self.paint("metal1", x - half - MCON_END, y - half - MCON_SIDE, x + half + MCON_END, y + half + MCON_SIDE)
+        self.paint("viali", x - half, y - half, x + half, y + half)
+
+    def metal(self, x0, y0, x1, y1):
+        """Inner met1, which Magic's LEF lists under OBS unless it joins a pin."""
+        self.paint("metal1", x0, y0, x1, y1)
 
     def rails(self):
         t = self.t
