@@ -135,7 +135,7 @@ def aligned(x, offset=0.0):
     return round(0.23 + 0.46 * k - offset, 4)
 
 
-def draw(sites=35):
+def draw(sites=34):
     r = Razor(sites)
     cell = r.cell
     cell.rails()
@@ -145,9 +145,9 @@ def draw(sites=35):
     m = latch(r, 0.26, flip=False)
     r.via(m["c0"], "n")  # D onto track 0.51
 
-    # MB inverter: M drops to li beside the latch and reaches the pad on the high channel
+    # MB inverter: M comes down to the high channel beside the latch and runs to the pad
     drop_m = m["c3"] + 0.34
-    rail_m = drop_m + 0.34
+    rail_m = m["c3"] + BREAK
     inv_m = {"r": rail_m, "g": rail_m + 0.215, "o": rail_m + 0.43, "pad": rail_m + 0.01}
     r.diffusion(inv_m["r"], inv_m["o"])
     cell.gate(inv_m["g"])
@@ -156,18 +156,18 @@ def draw(sites=35):
     r.output(inv_m["o"])
     r.pad(inv_m["pad"], inv_m["g"], "wide")
     r.wire(m["c2"], drop_m, 5)
-    r.via(drop_m, "p")
-    r.strap(drop_m, HIGH[0], VIA_Y["p"] + HALF)
+    r.drop(drop_m, TRACK[4], TRACK[5])
+    r.via(drop_m, "high")
     r.run(drop_m, inv_m["pad"], HIGH)
     r.strap(inv_m["pad"], PAD_CUT[1], HIGH[0])
     r.run(m["p1"], inv_m["o"], LOW)  # MB to the master's data gate
 
-    # clock buffer: CKN | CLK | rails | CKN | CKP
+    # clock buffer: CKN | CLK | rails | CKN | CKP; CLK's pin lies over the wide CKN pad
     ckn = inv_m["o"] + BREAK
     clk_pad = ckn + 0.42
-    ckn_pad = ckn + 0.90
+    ckn_pad = ckn + 0.92
     rail_c = ckn + 0.66
-    ckp = ckn + 1.24
+    ckp = ckn + 1.34
     r.diffusion(ckn, ckp)
     cell.gate(clk_pad)
     cell.gate(ckn_pad)
@@ -179,9 +179,9 @@ def draw(sites=35):
     r.strap(clk_pad, PAD_CUT[1], HIGH[1])  # CLK's pin on the high channel
     clk_pin = aligned(ckn + 0.34)
     r.run(clk_pad, clk_pin, HIGH)
-    r.pad(ckn_pad, ckn_pad)
+    r.pad(ckn_pad, ckn_pad, "wide")
     r.run(ckn, ckn_pad, LOW)
-    r.strap(ckn_pad, LOW[0], PAD_TALL[0])
+    r.strap(ckn_pad, LOW[0], PAD_CUT[0])
 
     # slave latch
     s = latch(r, ckp + BREAK, flip=False)
@@ -197,11 +197,12 @@ def draw(sites=35):
     r.pad(inv_q["pad"], inv_q["g"], "wide")
     r.run(s["p1"], inv_q["o"], LOW)  # Q to the slave's data gate
 
-    # AOI22, gates SH, Q, S, SHB
-    a0 = aligned(inv_q["o"] + BREAK, 1.035)
-    a = {"a0": a0, "sh": a0 + 0.215, "a1": a0 + 0.43, "q": a0 + 0.695, "a2": a0 + 1.035,
-         "s": a0 + 1.455, "s_pad": a0 + 1.48, "a3": a0 + 1.685, "shb": a0 + 1.90,
-         "shb_pad": a0 + 2.025, "a4": a0 + 2.115}
+    # AOI22, gates SH, Q, S, SHB; the SH pad sits left of its gate to bring ERR onto a pin track
+    a0 = aligned(inv_q["o"] + BREAK, 0.975)
+    a2 = a0 + 0.975
+    a = {"a0": a0, "sh": a0 + 0.215, "sh_pad": a0 + 0.135, "a1": a0 + 0.43, "q": a0 + 0.645,
+         "q_pad": a0 + 0.635, "a2": a2, "s": a2 + 0.42, "s_pad": a2 + 0.445, "a3": a2 + 0.65,
+         "shb": a2 + 0.865, "shb_pad": a2 + 0.99, "a4": a2 + 1.08}
     r.diffusion(a["a0"], a["a4"])
     for gate in ("sh", "q", "s", "shb"):
         cell.gate(a[gate])
@@ -217,10 +218,10 @@ def draw(sites=35):
     r.strap(a["a2"], N_LI[0], HIGH[1])  # ERR
     r.run(a["a2"], a["a3"], HIGH)
     r.strap(a["a3"], HIGH[0], P_LI[0])
-    r.pad(a["sh"], a["sh"], "wide")
-    r.pad(a["q"], a["q"])
-    r.strap(a["q"], LOW[0], PAD_TALL[0])
-    r.run(inv_q["o"], a["q"], LOW)  # Q
+    r.pad(a["sh_pad"], a["sh"], "wide")
+    r.pad(a["q_pad"], a["q"])
+    r.strap(a["q_pad"], LOW[0], PAD_TALL[0])
+    r.run(inv_q["o"], a["q_pad"], LOW)  # Q
     r.pad(a["s_pad"], a["s"], "wide")
     r.pad(a["shb_pad"], a["shb"], "wide")
 
@@ -241,9 +242,8 @@ def draw(sites=35):
     r.via(h["c0"], "n")  # D from track 0.51
 
     # WINB inverter: rails | WIN | WINB, the pad on a pin track
-    rail_w = h["c0"] + BREAK
-    pad_w = aligned(rail_w + 0.085)
-    inv_w = {"r": pad_w - 0.085, "g": pad_w + 0.13, "pad": pad_w, "o": pad_w + 0.43}
+    pad_w = aligned(h["c0"] + BREAK + 0.085)
+    inv_w = {"r": pad_w - 0.085, "g": pad_w + 0.13, "pad": pad_w, "o": pad_w + 0.345}
     r.diffusion(inv_w["r"], inv_w["o"])
     cell.gate(inv_w["g"])
     r.contact("n", inv_w["r"], rail=True)
@@ -290,16 +290,19 @@ def draw(sites=35):
     r.wire(inv_sh["pad"], h["c2"], 5)
     r.drop(inv_sh["pad"], TRACK[2], TRACK[5])
     r.via(inv_sh["pad"], "pad")
-    r.wire(a["sh"], inv_sh["pad"], 2)
-    r.drop(a["sh"], TRACK[2], TRACK[3])
-    r.via(a["sh"], "pad")
+    r.wire(a["sh_pad"], inv_sh["pad"], 2)
+    r.drop(a["sh_pad"], TRACK[2], TRACK[3])
+    r.via(a["sh_pad"], "pad")
 
     # WIN and WINB to the shadow latch
     r.via(inv_w["pad"], "pad")
     r.wire(h["p0"], win_pin, 3)
     r.via(h["p0"], "pad")
-    r.via(inv_w["o"], "low")
-    r.wire(h["p2"], inv_w["o"], 2)
+    winb_turn = h["c0"] + 0.36  # clear of D's mcon
+    r.via(inv_w["o"], "n")
+    r.wire(winb_turn, inv_w["o"], 1)
+    r.drop(winb_turn, TRACK[1], TRACK[2])
+    r.wire(h["p2"], winb_turn, 2)
     r.drop(h["p2"], TRACK[2], TRACK[3])
     r.via(h["p2"], "pad")
 
@@ -308,6 +311,8 @@ def draw(sites=35):
     cell.pin("CLK", clk_pin, 1.53)
     cell.pin("ERR", round(a["a2"], 4), 1.19, "output")
     cell.pin("WIN", win_pin, 1.19)
-    cell.pin("Q", aligned(inv_q["o"]), TRACK[2], "output")
+    q_pin = aligned(inv_q["o"])
+    r.li(inv_q["o"] - HALF, LOW[0], q_pin + HALF, TRACK[2] + HALF)
+    cell.pin("Q", q_pin, TRACK[2], "output")
     cell.supply_ports()
     return cell
