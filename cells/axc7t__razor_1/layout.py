@@ -31,6 +31,9 @@ WIRE = 0.07
 # latch columns and pads, from the DN contact
 LATCH = {"c0": 0.0, "g0": 0.42, "c1": 0.85, "g1": 1.065, "c2": 1.30, "g2": 1.69, "c3": 1.905,
          "p0": 0.42, "p1": 1.27, "p2": 1.77}
+# the shadow latch's first gate has no pad: poly in the pad row joins it to the WINB inverter's gate
+LATCH_BRIDGED = {"c0": 0.0, "g0": 0.215, "c1": 0.43, "g1": 0.645, "c2": 0.88, "g2": 1.27, "c3": 1.485,
+                 "p1": 0.85, "p2": 1.35}
 BREAK = 0.52  # contact to contact across a diffusion break
 END = 0.125  # diffusion past a contact's centre
 
@@ -93,10 +96,11 @@ class Razor:
         self.cell.metal(x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
 
 
-def latch(r, at, flip, dn_pad_feed=None):
+def latch(r, at, flip, bridged=False):
     """Columns of a latch from its DN contact at x = at, running right, or left with flip."""
     sign = -1 if flip else 1
-    x = {name: round(at + sign * value, 4) for name, value in LATCH.items()}
+    table = LATCH_BRIDGED if bridged else LATCH
+    x = {name: round(at + sign * value, 4) for name, value in table.items()}
     r.diffusion(min(x["c0"], x["c3"]), max(x["c0"], x["c3"]))
     for gate in ("g0", "g1", "g2"):
         r.cell.gate(x[gate])
@@ -122,7 +126,8 @@ def latch(r, at, flip, dn_pad_feed=None):
     r.contact("n", x["c3"], rail=True)
 
     # pads: the data gate reaches down to the low channel
-    r.pad(x["p0"], x["g0"], "wide")
+    if not bridged:
+        r.pad(x["p0"], x["g0"], "wide")
     r.pad(x["p1"], x["g1"], "wide")
     r.pad(x["p2"], x["g2"], "wide")
     r.strap(x["p1"], LOW[0], PAD_CUT[0])
@@ -135,7 +140,7 @@ def aligned(x, offset=0.0):
     return round(0.23 + 0.46 * k - offset, 4)
 
 
-def draw(sites=34):
+def draw(sites=33):
     r = Razor(sites)
     cell = r.cell
     cell.rails()
@@ -237,20 +242,22 @@ def draw(sites=34):
     r.run(a["shb_pad"], inv_sh["o"], PAD_CUT)  # SHB to the AOI
 
     # shadow latch, mirrored: its DN contact is its rightmost column
-    h = latch(r, inv_sh["r"] + BREAK + LATCH["c3"], flip=True)
+    h = latch(r, inv_sh["r"] + BREAK + LATCH_BRIDGED["c3"], flip=True, bridged=True)
     r.run(inv_sh["o"], h["p1"], LOW)  # SHB to the shadow's data gate
     r.via(h["c0"], "n")  # D from track 0.51
 
-    # WINB inverter: rails | WIN | WINB, the pad on a pin track
-    pad_w = aligned(h["c0"] + BREAK + 0.085)
-    inv_w = {"r": pad_w - 0.085, "g": pad_w + 0.13, "pad": pad_w, "o": pad_w + 0.345}
+    # WINB inverter: rails | WIN | WINB; its gate and the shadow's first gate share one pad
+    pad_w = aligned(h["c0"] + 0.34)
+    rail_w = max(h["c0"] + BREAK, pad_w - 0.09)
+    inv_w = {"r": rail_w, "g": rail_w + 0.215, "o": rail_w + 0.43, "pad": pad_w}
     r.diffusion(inv_w["r"], inv_w["o"])
     cell.gate(inv_w["g"])
     r.contact("n", inv_w["r"], rail=True)
     r.contact("p", inv_w["r"], rail=True)
     r.output(inv_w["o"])
-    r.pad(inv_w["pad"], inv_w["g"])
-    win_pin = inv_w["pad"]
+    cell.poly(h["g0"] - 0.075, PAD_TALL[0], inv_w["g"] + 0.075, PAD_TALL[1])
+    r.pad(pad_w, inv_w["g"])
+    win_pin = pad_w
 
     # met1: D along track 0.51
     r.wire(m["c0"], h["c0"], 1)
@@ -294,10 +301,7 @@ def draw(sites=34):
     r.drop(a["sh_pad"], TRACK[2], TRACK[3])
     r.via(a["sh_pad"], "pad")
 
-    # WIN and WINB to the shadow latch
-    r.via(inv_w["pad"], "pad")
-    r.wire(h["p0"], win_pin, 3)
-    r.via(h["p0"], "pad")
+    # WINB to the shadow latch
     winb_turn = h["c0"] + 0.36  # clear of D's mcon
     r.via(inv_w["o"], "n")
     r.wire(winb_turn, inv_w["o"], 1)
