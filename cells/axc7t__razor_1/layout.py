@@ -1,14 +1,17 @@
 from axcarry.layout import Cell
 
 # Blocks from left to right: master latch, MB inverter, clock buffer, slave latch, Q inverter,
-# AOI22, SHB inverter, shadow latch (mirrored), WINB inverter. Every pair of latch devices on
-# one clock phase shares a column, with the feedback stacks turned so that the clocked device
-# sits at the rail:
+# AOI22, SHB inverter, shadow latch (mirrored) and WINB inverter.
+#
+# In each latch the transmission gate and the clocked feedback share their clock columns, with
+# the feedback stacks turned so that the clocked device sits at the rail:
 #   n: DN | TN | X | DATA | x | TP | VGND     p: VPWR | TN | x | DATA | X | TP | DN
-# DN (D, MB, D) and X (M, S, SH) cross. DN runs in li1 on the high channel, from a strap at
-# its nfet up to its pfet; X climbs a strap to the pad row and reaches its pfet over met1.
-# The data gate takes its net in li1 on the low channel from the inverter beside the latch.
-# D crosses the cell on met1 track 0.51 from the master to the shadow latch.
+# DN (D, MB, D) and X (M, S, SH) have to cross. DN stays on li1, with a strap at its nfet, the
+# high channel and a stub to its pfet. X climbs a strap to the pad row and reaches its pfet on
+# met1. The data gate (MB, Q, SHB) takes its net on the low channel from the inverter beside it.
+#
+# D feeds both the master and the shadow latch, so it crosses the cell on met1 track 0.51, and
+# Magic's LEF lists that wire under D's pin.
 
 # rows and channels (um)
 N_LI = (0.255, 0.585)
