@@ -22,6 +22,9 @@ LOW = (0.755, 0.925)
 HIGH = (1.445, 1.615)
 PAD_CUT = (1.10, 1.27)
 PAD_TALL = (1.02, 1.35)
+PAD_LOW_CUT = (1.02, 1.19)  # a low pad's li clears the high channel, so it needs no width
+PAD_LOW = (0.94, 1.27)
+NPC_BOTTOM = 0.92  # npc 0.10 under a low pad's contact (licon.15)
 STRAP_TOP = 1.275  # X's strap stops under the high channel
 
 # mcon centres, one per row, and met1 track centres
@@ -32,18 +35,24 @@ HALF = 0.085
 WIRE = 0.07
 
 # latch columns and pads, from the DN contact
-LATCH = {"c0": 0.0, "g0": 0.42, "c1": 0.85, "g1": 1.065, "c2": 1.30, "g2": 1.69, "c3": 1.905,
-         "p0": 0.42, "p1": 1.27, "p2": 1.77}
+LATCH = {"c0": 0.0, "g0": 0.34, "c1": 0.77, "g1": 0.985, "c2": 1.235, "g2": 1.53, "c3": 1.745,
+         "p0": 0.34, "p1": 1.11, "p2": 1.59}
 # the shadow latch's first gate has no pad: poly in the pad row joins it to the WINB inverter's gate
-LATCH_BRIDGED = {"c0": 0.0, "g0": 0.215, "c1": 0.43, "g1": 0.645, "c2": 0.88, "g2": 1.27, "c3": 1.485,
-                 "p1": 0.85, "p2": 1.35}
+LATCH_BRIDGED = {"c0": 0.0, "g0": 0.215, "c1": 0.43, "g1": 0.645, "c2": 0.88, "g2": 1.19, "c3": 1.405,
+                 "p1": 0.77, "p2": 1.25}
 BREAK = 0.52  # contact to contact across a diffusion break
 END = 0.125  # diffusion past a contact's centre
 
 
+class RazorCell(Cell):
+    def npc_band(self):
+        t = self.t
+        return [(0, NPC_BOTTOM, self.width, t.poly_contact_top + 0.10)]
+
+
 class Razor:
     def __init__(self, sites):
-        self.cell = Cell("axc7t__razor_1", sites=sites)
+        self.cell = RazorCell("axc7t__razor_1", sites=sites)
         self.cell.has_pads = True
 
     # li1
@@ -78,14 +87,19 @@ class Razor:
         self.strap(x, N_LI[0], P_LI[1])
 
     def pad(self, x, gate, shape="tall"):
-        """A poly contact at x on the gate at `gate`; a wide pad lets a channel pass by."""
+        """A poly contact at x on the gate at `gate`.
+
+        A wide pad lets a channel pass above and below it; a low pad clears the high channel
+        but not the low one.
+        """
         cell = self.cell
-        cell.paint("pc", x - HALF, PAD_CUT[0], x + HALF, PAD_CUT[1])
-        cell.poly(min(x - 0.135, gate - 0.075), PAD_TALL[0], max(x + 0.135, gate + 0.075), PAD_TALL[1])
-        if shape == "tall":
-            self.strap(x, *PAD_TALL)
-        else:
+        cut, span = (PAD_LOW_CUT, PAD_LOW) if shape == "low" else (PAD_CUT, PAD_TALL)
+        cell.paint("pc", x - HALF, cut[0], x + HALF, cut[1])
+        cell.poly(min(x - 0.135, gate - 0.075), span[0], max(x + 0.135, gate + 0.075), span[1])
+        if shape == "wide":
             self.li(x - 0.165, PAD_CUT[0], x + 0.165, PAD_CUT[1])
+        else:
+            self.strap(x, *span)
 
     # met1
     def via(self, x, row):
@@ -130,10 +144,10 @@ def latch(r, at, flip, bridged=False):
 
     # pads: the data gate reaches down to the low channel
     if not bridged:
-        r.pad(x["p0"], x["g0"], "wide")
-    r.pad(x["p1"], x["g1"], "wide")
+        r.pad(x["p0"], x["g0"], "low")
+    r.pad(x["p1"], x["g1"], "low")
     r.pad(x["p2"], x["g2"], "wide")
-    r.strap(x["p1"], LOW[0], PAD_CUT[0])
+    r.strap(x["p1"], LOW[0], PAD_LOW[0])
     return x
 
 
@@ -143,7 +157,7 @@ def aligned(x, offset=0.0):
     return round(0.23 + 0.46 * k - offset, 4)
 
 
-def draw(sites=33):
+def draw(sites=32):
     r = Razor(sites)
     cell = r.cell
     cell.rails()
@@ -170,12 +184,12 @@ def draw(sites=33):
     r.strap(inv_m["pad"], PAD_CUT[1], HIGH[0])
     r.run(m["p1"], inv_m["o"], LOW)  # MB to the master's data gate
 
-    # clock buffer: CKN | CLK | rails | CKN | CKP; CLK's pin lies over the wide CKN pad
+    # clock buffer: CKN | CLK | rails | CKN | CKP; CLK's pin lies over the low CKN pad
     ckn = inv_m["o"] + BREAK
     clk_pad = ckn + 0.42
-    ckn_pad = ckn + 0.92
+    ckn_pad = ckn + 0.90
     rail_c = ckn + 0.66
-    ckp = ckn + 1.34
+    ckp = ckn + 1.24
     r.diffusion(ckn, ckp)
     cell.gate(clk_pad)
     cell.gate(ckn_pad)
@@ -187,9 +201,9 @@ def draw(sites=33):
     r.strap(clk_pad, PAD_CUT[1], HIGH[1])  # CLK's pin on the high channel
     clk_pin = aligned(ckn + 0.34)
     r.run(clk_pad, clk_pin, HIGH)
-    r.pad(ckn_pad, ckn_pad, "wide")
+    r.pad(ckn_pad, ckn_pad, "low")
     r.run(ckn, ckn_pad, LOW)
-    r.strap(ckn_pad, LOW[0], PAD_CUT[0])
+    r.strap(ckn_pad, LOW[0], PAD_LOW[0])
 
     # slave latch
     s = latch(r, ckp + BREAK, flip=False)
