@@ -46,6 +46,7 @@ END = 0.125  # diffusion past a contact's centre
 
 class RazorCell(Cell):
     def npc_band(self):
+        """npc from 0.92 um for the low pads; it still overlaps the neighbours' band and merges."""
         t = self.t
         return [(0, NPC_BOTTOM, self.width, t.poly_contact_top + 0.10)]
 
