@@ -1,14 +1,17 @@
 from axcarry.layout import Cell
 
 # Blocks from left to right: master latch, MB inverter, clock buffer, slave latch, Q inverter,
-# AOI22, SHB inverter, shadow latch (mirrored), WINB inverter. Every pair of latch devices on
-# one clock phase shares a column, with the feedback stacks turned so that the clocked device
-# sits at the rail:
+# AOI22, SHB inverter, shadow latch (mirrored) and WINB inverter.
+#
+# In each latch the transmission gate and the clocked feedback share their clock columns, with
+# the feedback stacks turned so that the clocked device sits at the rail:
 #   n: DN | TN | X | DATA | x | TP | VGND     p: VPWR | TN | x | DATA | X | TP | DN
-# DN (D, MB, D) and X (M, S, SH) cross. DN runs in li1 on the high channel, from a strap at
-# its nfet up to its pfet; X climbs a strap to the pad row and reaches its pfet over met1.
-# The data gate takes its net in li1 on the low channel from the inverter beside the latch.
-# D crosses the cell on met1 track 0.51 from the master to the shadow latch.
+# DN (D, MB, D) and X (M, S, SH) have to cross. DN stays on li1, with a strap at its nfet, the
+# high channel and a stub to its pfet. X climbs a strap to the pad row and reaches its pfet on
+# met1. The data gate (MB, Q, SHB) takes its net on the low channel from the inverter beside it.
+#
+# D feeds both the master and the shadow latch, so it crosses the cell on met1 track 0.51, and
+# Magic's LEF lists that wire under D's pin.
 
 # rows and channels (um)
 N_LI = (0.255, 0.585)
@@ -19,6 +22,9 @@ LOW = (0.755, 0.925)
 HIGH = (1.445, 1.615)
 PAD_CUT = (1.10, 1.27)
 PAD_TALL = (1.02, 1.35)
+PAD_LOW_CUT = (1.02, 1.19)  # a low pad's li clears the high channel, so it needs no width
+PAD_LOW = (0.94, 1.27)
+NPC_BOTTOM = 0.92  # npc 0.10 under a low pad's contact (licon.15)
 STRAP_TOP = 1.275  # X's strap stops under the high channel
 
 # mcon centres, one per row, and met1 track centres
@@ -29,15 +35,25 @@ HALF = 0.085
 WIRE = 0.07
 
 # latch columns and pads, from the DN contact
-LATCH = {"c0": 0.0, "g0": 0.42, "c1": 0.85, "g1": 1.065, "c2": 1.30, "g2": 1.69, "c3": 1.905,
-         "p0": 0.42, "p1": 1.27, "p2": 1.77}
+LATCH = {"c0": 0.0, "g0": 0.34, "c1": 0.77, "g1": 0.985, "c2": 1.235, "g2": 1.53, "c3": 1.745,
+         "p0": 0.34, "p1": 1.11, "p2": 1.59}
+# the shadow latch's first gate has no pad: poly in the pad row joins it to the WINB inverter's gate
+LATCH_BRIDGED = {"c0": 0.0, "g0": 0.215, "c1": 0.43, "g1": 0.645, "c2": 0.88, "g2": 1.19, "c3": 1.405,
+                 "p1": 0.77, "p2": 1.25}
 BREAK = 0.52  # contact to contact across a diffusion break
 END = 0.125  # diffusion past a contact's centre
 
 
+class RazorCell(Cell):
+    def npc_band(self):
+        """npc from 0.92 um for the low pads; it still overlaps the neighbours' band and merges."""
+        t = self.t
+        return [(0, NPC_BOTTOM, self.width, t.poly_contact_top + 0.10)]
+
+
 class Razor:
     def __init__(self, sites):
-        self.cell = Cell("axc7t__razor_1", sites=sites)
+        self.cell = RazorCell("axc7t__razor_1", sites=sites)
         self.cell.has_pads = True
 
     # li1
@@ -72,14 +88,19 @@ class Razor:
         self.strap(x, N_LI[0], P_LI[1])
 
     def pad(self, x, gate, shape="tall"):
-        """A poly contact at x on the gate at `gate`; a wide pad lets a channel pass by."""
+        """A poly contact at x on the gate at `gate`.
+
+        A wide pad lets a channel pass above and below it; a low pad clears the high channel
+        but not the low one.
+        """
         cell = self.cell
-        cell.paint("pc", x - HALF, PAD_CUT[0], x + HALF, PAD_CUT[1])
-        cell.poly(min(x - 0.135, gate - 0.075), PAD_TALL[0], max(x + 0.135, gate + 0.075), PAD_TALL[1])
-        if shape == "tall":
-            self.strap(x, *PAD_TALL)
-        else:
+        cut, span = (PAD_LOW_CUT, PAD_LOW) if shape == "low" else (PAD_CUT, PAD_TALL)
+        cell.paint("pc", x - HALF, cut[0], x + HALF, cut[1])
+        cell.poly(min(x - 0.135, gate - 0.075), span[0], max(x + 0.135, gate + 0.075), span[1])
+        if shape == "wide":
             self.li(x - 0.165, PAD_CUT[0], x + 0.165, PAD_CUT[1])
+        else:
+            self.strap(x, *span)
 
     # met1
     def via(self, x, row):
@@ -93,10 +114,11 @@ class Razor:
         self.cell.metal(x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
 
 
-def latch(r, at, flip, dn_pad_feed=None):
+def latch(r, at, flip, bridged=False):
     """Columns of a latch from its DN contact at x = at, running right, or left with flip."""
     sign = -1 if flip else 1
-    x = {name: round(at + sign * value, 4) for name, value in LATCH.items()}
+    table = LATCH_BRIDGED if bridged else LATCH
+    x = {name: round(at + sign * value, 4) for name, value in table.items()}
     r.diffusion(min(x["c0"], x["c3"]), max(x["c0"], x["c3"]))
     for gate in ("g0", "g1", "g2"):
         r.cell.gate(x[gate])
@@ -122,10 +144,11 @@ def latch(r, at, flip, dn_pad_feed=None):
     r.contact("n", x["c3"], rail=True)
 
     # pads: the data gate reaches down to the low channel
-    r.pad(x["p0"], x["g0"], "wide")
-    r.pad(x["p1"], x["g1"], "wide")
+    if not bridged:
+        r.pad(x["p0"], x["g0"], "low")
+    r.pad(x["p1"], x["g1"], "low")
     r.pad(x["p2"], x["g2"], "wide")
-    r.strap(x["p1"], LOW[0], PAD_CUT[0])
+    r.strap(x["p1"], LOW[0], PAD_LOW[0])
     return x
 
 
@@ -135,7 +158,7 @@ def aligned(x, offset=0.0):
     return round(0.23 + 0.46 * k - offset, 4)
 
 
-def draw(sites=35):
+def draw(sites=32):
     r = Razor(sites)
     cell = r.cell
     cell.rails()
@@ -145,9 +168,9 @@ def draw(sites=35):
     m = latch(r, 0.26, flip=False)
     r.via(m["c0"], "n")  # D onto track 0.51
 
-    # MB inverter: M drops to li beside the latch and reaches the pad on the high channel
+    # MB inverter: M comes down to the high channel beside the latch and runs to the pad
     drop_m = m["c3"] + 0.34
-    rail_m = drop_m + 0.34
+    rail_m = m["c3"] + BREAK
     inv_m = {"r": rail_m, "g": rail_m + 0.215, "o": rail_m + 0.43, "pad": rail_m + 0.01}
     r.diffusion(inv_m["r"], inv_m["o"])
     cell.gate(inv_m["g"])
@@ -156,13 +179,13 @@ def draw(sites=35):
     r.output(inv_m["o"])
     r.pad(inv_m["pad"], inv_m["g"], "wide")
     r.wire(m["c2"], drop_m, 5)
-    r.via(drop_m, "p")
-    r.strap(drop_m, HIGH[0], VIA_Y["p"] + HALF)
+    r.drop(drop_m, TRACK[4], TRACK[5])
+    r.via(drop_m, "high")
     r.run(drop_m, inv_m["pad"], HIGH)
     r.strap(inv_m["pad"], PAD_CUT[1], HIGH[0])
     r.run(m["p1"], inv_m["o"], LOW)  # MB to the master's data gate
 
-    # clock buffer: CKN | CLK | rails | CKN | CKP
+    # clock buffer: CKN | CLK | rails | CKN | CKP; CLK's pin lies over the low CKN pad
     ckn = inv_m["o"] + BREAK
     clk_pad = ckn + 0.42
     ckn_pad = ckn + 0.90
@@ -179,9 +202,9 @@ def draw(sites=35):
     r.strap(clk_pad, PAD_CUT[1], HIGH[1])  # CLK's pin on the high channel
     clk_pin = aligned(ckn + 0.34)
     r.run(clk_pad, clk_pin, HIGH)
-    r.pad(ckn_pad, ckn_pad)
+    r.pad(ckn_pad, ckn_pad, "low")
     r.run(ckn, ckn_pad, LOW)
-    r.strap(ckn_pad, LOW[0], PAD_TALL[0])
+    r.strap(ckn_pad, LOW[0], PAD_LOW[0])
 
     # slave latch
     s = latch(r, ckp + BREAK, flip=False)
@@ -197,11 +220,12 @@ def draw(sites=35):
     r.pad(inv_q["pad"], inv_q["g"], "wide")
     r.run(s["p1"], inv_q["o"], LOW)  # Q to the slave's data gate
 
-    # AOI22, gates SH, Q, S, SHB
-    a0 = aligned(inv_q["o"] + BREAK, 1.035)
-    a = {"a0": a0, "sh": a0 + 0.215, "a1": a0 + 0.43, "q": a0 + 0.695, "a2": a0 + 1.035,
-         "s": a0 + 1.455, "s_pad": a0 + 1.48, "a3": a0 + 1.685, "shb": a0 + 1.90,
-         "shb_pad": a0 + 2.025, "a4": a0 + 2.115}
+    # AOI22, gates SH, Q, S, SHB; the SH pad sits left of its gate to bring ERR onto a pin track
+    a0 = aligned(inv_q["o"] + BREAK, 0.975)
+    a2 = a0 + 0.975
+    a = {"a0": a0, "sh": a0 + 0.215, "sh_pad": a0 + 0.135, "a1": a0 + 0.43, "q": a0 + 0.645,
+         "q_pad": a0 + 0.635, "a2": a2, "s": a2 + 0.42, "s_pad": a2 + 0.445, "a3": a2 + 0.65,
+         "shb": a2 + 0.865, "shb_pad": a2 + 0.99, "a4": a2 + 1.08}
     r.diffusion(a["a0"], a["a4"])
     for gate in ("sh", "q", "s", "shb"):
         cell.gate(a[gate])
@@ -217,10 +241,10 @@ def draw(sites=35):
     r.strap(a["a2"], N_LI[0], HIGH[1])  # ERR
     r.run(a["a2"], a["a3"], HIGH)
     r.strap(a["a3"], HIGH[0], P_LI[0])
-    r.pad(a["sh"], a["sh"], "wide")
-    r.pad(a["q"], a["q"])
-    r.strap(a["q"], LOW[0], PAD_TALL[0])
-    r.run(inv_q["o"], a["q"], LOW)  # Q
+    r.pad(a["sh_pad"], a["sh"], "wide")
+    r.pad(a["q_pad"], a["q"])
+    r.strap(a["q_pad"], LOW[0], PAD_TALL[0])
+    r.run(inv_q["o"], a["q_pad"], LOW)  # Q
     r.pad(a["s_pad"], a["s"], "wide")
     r.pad(a["shb_pad"], a["shb"], "wide")
 
@@ -236,21 +260,22 @@ def draw(sites=35):
     r.run(a["shb_pad"], inv_sh["o"], PAD_CUT)  # SHB to the AOI
 
     # shadow latch, mirrored: its DN contact is its rightmost column
-    h = latch(r, inv_sh["r"] + BREAK + LATCH["c3"], flip=True)
+    h = latch(r, inv_sh["r"] + BREAK + LATCH_BRIDGED["c3"], flip=True, bridged=True)
     r.run(inv_sh["o"], h["p1"], LOW)  # SHB to the shadow's data gate
     r.via(h["c0"], "n")  # D from track 0.51
 
-    # WINB inverter: rails | WIN | WINB, the pad on a pin track
-    rail_w = h["c0"] + BREAK
-    pad_w = aligned(rail_w + 0.085)
-    inv_w = {"r": pad_w - 0.085, "g": pad_w + 0.13, "pad": pad_w, "o": pad_w + 0.43}
+    # WINB inverter: rails | WIN | WINB; its gate and the shadow's first gate share one pad
+    pad_w = aligned(h["c0"] + 0.34)
+    rail_w = max(h["c0"] + BREAK, pad_w - 0.09)
+    inv_w = {"r": rail_w, "g": rail_w + 0.215, "o": rail_w + 0.43, "pad": pad_w}
     r.diffusion(inv_w["r"], inv_w["o"])
     cell.gate(inv_w["g"])
     r.contact("n", inv_w["r"], rail=True)
     r.contact("p", inv_w["r"], rail=True)
     r.output(inv_w["o"])
-    r.pad(inv_w["pad"], inv_w["g"])
-    win_pin = inv_w["pad"]
+    cell.poly(h["g0"] - 0.075, PAD_TALL[0], inv_w["g"] + 0.075, PAD_TALL[1])
+    r.pad(pad_w, inv_w["g"])
+    win_pin = pad_w
 
     # met1: D along track 0.51
     r.wire(m["c0"], h["c0"], 1)
@@ -290,16 +315,16 @@ def draw(sites=35):
     r.wire(inv_sh["pad"], h["c2"], 5)
     r.drop(inv_sh["pad"], TRACK[2], TRACK[5])
     r.via(inv_sh["pad"], "pad")
-    r.wire(a["sh"], inv_sh["pad"], 2)
-    r.drop(a["sh"], TRACK[2], TRACK[3])
-    r.via(a["sh"], "pad")
+    r.wire(a["sh_pad"], inv_sh["pad"], 2)
+    r.drop(a["sh_pad"], TRACK[2], TRACK[3])
+    r.via(a["sh_pad"], "pad")
 
-    # WIN and WINB to the shadow latch
-    r.via(inv_w["pad"], "pad")
-    r.wire(h["p0"], win_pin, 3)
-    r.via(h["p0"], "pad")
-    r.via(inv_w["o"], "low")
-    r.wire(h["p2"], inv_w["o"], 2)
+    # WINB to the shadow latch
+    winb_turn = h["c0"] + 0.36  # clear of D's mcon
+    r.via(inv_w["o"], "n")
+    r.wire(winb_turn, inv_w["o"], 1)
+    r.drop(winb_turn, TRACK[1], TRACK[2])
+    r.wire(h["p2"], winb_turn, 2)
     r.drop(h["p2"], TRACK[2], TRACK[3])
     r.via(h["p2"], "pad")
 
@@ -308,6 +333,8 @@ def draw(sites=35):
     cell.pin("CLK", clk_pin, 1.53)
     cell.pin("ERR", round(a["a2"], 4), 1.19, "output")
     cell.pin("WIN", win_pin, 1.19)
-    cell.pin("Q", aligned(inv_q["o"]), TRACK[2], "output")
+    q_pin = aligned(inv_q["o"])
+    r.li(inv_q["o"] - HALF, LOW[0], q_pin + HALF, TRACK[2] + HALF)
+    cell.pin("Q", q_pin, TRACK[2], "output")
     cell.supply_ports()
     return cell
