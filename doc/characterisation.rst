@@ -71,6 +71,8 @@ Two outputs that switch on the same input edge
 
 Tap and fill cells have no logic. Their Liberty cells hold only the area and the supply pins, their Verilog modules hold only the supply ports under ``USE_POWER_PINS``, and each has a ``[[cell]]`` entry in ``signoff/axc7t.toml`` with its reason.
 
+``axc7t__razor_1`` holds state, and the characteriser has no sequential benches yet. Its ``cell.toml`` gives ``sequential`` with a description of the storage in place of functions, and ``make lib`` prints that it leaves the cell out of the Liberty and the Verilog. Its logic, liberty and arcs items are rows of ``signoff/pending`` until the sequential characterisation lands. The flop's own figures come from its razor bench in the meantime (*The axc7t library*, Razor bench).
+
 The Verilog model of each cell is an ``assign`` of its function with ``specify`` delays taken from the tt tables at their middle point (80 ps, 6 fF). A pin with two senses gets the slower of its two arcs.
 
 Checks against a second simulation

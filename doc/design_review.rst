@@ -24,7 +24,7 @@ Findings
      - high
      - Four Razor constraint tables of 25 points with about 12 bisection runs a point make 1,200 transient runs. At 0.9 s a run that is about 18 minutes a corner, or 36 to 72 minutes on 2 cores, against 12 minutes for the whole library.
      - Constraint tables are 3 by 3, bisection stops at 2 ps and starts from the neighbouring point, and every constraint table is its own ngspice process. The first characteriser run measures the cost and sets the budget.
-     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 17 minutes on 2 cores at three corners, against 12, so a lever has to be taken before the library is complete). The eight cells of steps 1 and 3 took 532 s on 2 cores in CI, as that budget assumed. The Razor flop's constraint tables come in step 4.
+     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 17 minutes on 2 cores at three corners, against 12, so a lever has to be taken before the library is complete). The eight cells of steps 1 and 3 took 532 s on 2 cores in CI, as that budget assumed. The Razor flop's constraint tables come with its characterisation in the second half of step 4. Its razor bench, which searches t_cap and the window on both D edges in one ngspice process a corner, runs 247 to 281 transients a corner (*The axc7t library*, Razor bench).
    * - DR3
      - high
      - The period rule left out the ERR path. With stand-in delays at ss the shadow latch catches a late S[7], but latch D-to-Q, XOR, NOR3 and NAND3 take about 1.7 ns, so ERR rises after the next edge (T about 1.70 ns) and is sampled low, which is a silent error.
@@ -39,7 +39,7 @@ Findings
      - medium
      - The first step held 13 cells, the whole characteriser and CI, and could not pass ``signoff run`` without the routed block planned for step 3, although the requirements put the routed block first. It amounted to about 6 to 10 issues of work.
      - The order of work is split into steps of about three hours: template and first cells, characteriser, ``libtest`` routed with the remaining central cells, Razor flop, support cells, and the macro. ``libtest`` is routed as soon as row cells exist.
-     - The order of work is being followed. Steps 1 to 3 have landed: the row template and the first cells, their characterisation at tt, ss and ff, and ``libtest`` routed by OpenROAD on the axc7t site with the five remaining central cells. ``signoff run signoff/axc7t.toml`` passes every check, routed included, for the eleven cells (*Placement and routing*).
+     - The order of work is being followed. Steps 1 to 3 have landed: the row template and the first cells, their characterisation at tt, ss and ff, and ``libtest`` routed by OpenROAD on the axc7t site with the five remaining central cells. ``signoff run signoff/axc7t.toml`` passes every check, routed included, for the eleven cells (*Placement and routing*). Of step 4, ``axc7t__razor_1`` is drawn, passes the drawn checks and routed, and passes its razor bench at tt, ss and ff. Its Liberty, Verilog model and the logic, liberty and arcs items are open rows of ``signoff/pending`` until its characterisation lands.
    * - DR6
      - high
      - The vectors row was bound at the specified period at every corner, but ss is late by design (about 1.4 T). After 254 + 0 + 0, the add 255 + 0 + 1 leaves S[7] and CO stale and flagged, so the row fails at ss on every run and the faults have no passing item to break.
@@ -74,7 +74,7 @@ Findings
      - medium
      - There is no reset, so at the first rising edge ERR is the OR of nine unrelated power-up pairs and reads 1 unless all of them agree.
      - S, CO and ERR are valid from the second rising edge after power-up. The port table says so, and every bench starts counting at the second edge.
-     - Not covered yet. Step 6, every macro bench.
+     - Partly covered. The razor bench (``signoff/benches/razor.sp``) stores the old value at the first edge and judges only the capture at the second, read at the third. The macro benches come in step 6.
    * - DR13
      - minor
      - The template let a device grow into the gap, but with the nwell edge at 1.00 um an nfet has only 0.005 um to spare against diff/tap.9 (0.34 um).
