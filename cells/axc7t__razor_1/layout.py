@@ -152,6 +152,18 @@ def latch(r, at, flip, bridged=False):
     return x
 
 
+def inverter(r, rail):
+    """rails | gate | output, running right from the rail contact, with a wide pad beside it."""
+    x = {"r": rail, "g": rail + 0.215, "o": rail + 0.43, "pad": rail + 0.01}
+    r.diffusion(x["r"], x["o"])
+    r.cell.gate(x["g"])
+    r.contact("n", x["r"], rail=True)
+    r.contact("p", x["r"], rail=True)
+    r.output(x["o"])
+    r.pad(x["pad"], x["g"], "wide")
+    return x
+
+
 def aligned(x, offset=0.0):
     """The least x' >= x that puts x' + offset on a pin track."""
     k = -(-(x + offset - 0.23 - 1e-9) // 0.46)
@@ -170,14 +182,7 @@ def draw(sites=32):
 
     # MB inverter: M comes down to the high channel beside the latch and runs to the pad
     drop_m = m["c3"] + 0.34
-    rail_m = m["c3"] + BREAK
-    inv_m = {"r": rail_m, "g": rail_m + 0.215, "o": rail_m + 0.43, "pad": rail_m + 0.01}
-    r.diffusion(inv_m["r"], inv_m["o"])
-    cell.gate(inv_m["g"])
-    r.contact("n", inv_m["r"], rail=True)
-    r.contact("p", inv_m["r"], rail=True)
-    r.output(inv_m["o"])
-    r.pad(inv_m["pad"], inv_m["g"], "wide")
+    inv_m = inverter(r, m["c3"] + BREAK)
     r.wire(m["c2"], drop_m, 5)
     r.drop(drop_m, TRACK[4], TRACK[5])
     r.via(drop_m, "high")
@@ -210,14 +215,7 @@ def draw(sites=32):
     s = latch(r, ckp + BREAK, flip=False)
 
     # Q inverter
-    rail_q = s["c3"] + BREAK
-    inv_q = {"r": rail_q, "g": rail_q + 0.215, "o": rail_q + 0.43, "pad": rail_q + 0.01}
-    r.diffusion(inv_q["r"], inv_q["o"])
-    cell.gate(inv_q["g"])
-    r.contact("n", inv_q["r"], rail=True)
-    r.contact("p", inv_q["r"], rail=True)
-    r.output(inv_q["o"])
-    r.pad(inv_q["pad"], inv_q["g"], "wide")
+    inv_q = inverter(r, s["c3"] + BREAK)
     r.run(s["p1"], inv_q["o"], LOW)  # Q to the slave's data gate
 
     # AOI22, gates SH, Q, S, SHB; the SH pad sits left of its gate to bring ERR onto a pin track
