@@ -178,3 +178,16 @@ def test_mcon_pad_encloses_the_cut():
     assert pad[2] - cut[2] == pytest.approx(0.06)
     assert cut[1] - pad[1] == pytest.approx(0.03)
     assert pad[3] - cut[3] == pytest.approx(0.03)
+
+
+def test_inner_met1_just_past_a_side_or_a_rail_fails():
+    cell = Cell("inner_met1", sites=3)
+    cell.metal(0.07, 0.38, 1.31, 2.00)
+    with pytest.raises(ValueError, match="to a side"):
+        cell.metal(0.065, 0.85, 0.5, 0.99)
+    with pytest.raises(ValueError, match="to a side"):
+        cell.metal(0.5, 0.85, 1.315, 0.99)
+    with pytest.raises(ValueError, match="to a rail"):
+        cell.metal(0.5, 0.375, 0.8, 0.6)
+    with pytest.raises(ValueError, match="to a rail"):
+        cell.metal(0.5, 1.8, 0.8, 2.005)

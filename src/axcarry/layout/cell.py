@@ -182,11 +182,22 @@ class Cell:
         That met1 alone is under met1.6's area (0.083 um2), so it must join a wire.
         """
         half = self.t.contact / 2
-        self.paint("metal1", x - half - MCON_END, y - half - MCON_SIDE, x + half + MCON_END, y + half + MCON_SIDE)
+        self.metal(x - half - MCON_END, y - half - MCON_SIDE, x + half + MCON_END, y + half + MCON_SIDE)
         self.paint("viali", x - half, y - half, x + half, y + half)
 
     def metal(self, x0, y0, x1, y1):
-        """Inner met1, which Magic's LEF lists under OBS unless it joins a pin."""
+        """Inner met1, which Magic's LEF lists under OBS unless it joins a pin.
+
+        It keeps half of met1.2 from the side edges, for a mirrored neighbour's met1, and
+        met1.2 from both rails.
+        """
+        spacing = RULES["met1.2"]
+        low = self.t.rail_met1_width / 2 + spacing
+        high = self.t.height - low
+        if x0 < spacing / 2 - 1e-9 or x1 > self.width - spacing / 2 + 1e-9:
+            raise ValueError(f"{self.name}: met1 {x0}..{x1} closer than {spacing / 2} um to a side")
+        if y0 < low - 1e-9 or y1 > high + 1e-9:
+            raise ValueError(f"{self.name}: met1 {y0}..{y1} closer than {spacing} um to a rail")
         self.paint("metal1", x0, y0, x1, y1)
 
     def rails(self):
