@@ -61,10 +61,10 @@ class Razor:
         self.cell.li(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
     def strap(self, x, y0, y1):
-        self.li(x - HALF, y0, x + HALF, y1)
+        self.cell.strap(x, min(y0, y1), max(y0, y1))
 
     def run(self, x0, x1, span):
-        self.li(min(x0, x1) - HALF, span[0], max(x0, x1) + HALF, span[1])
+        self.cell.wire(min(x0, x1), max(x0, x1), span)
 
     # devices
     def diffusion(self, x0, x1):
