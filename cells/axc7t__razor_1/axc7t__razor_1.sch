@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {axc7t__razor_1: Q = D at CLK rise, SH = !D while WIN is high, ERR = Q ^ !SH while CLK is low} -200 -720 0 0 0.4 0.4 {}
+T {axc7t__razor_1: Q = D at CLK rise, SH = !D while WIN is high, ERR = Q ^ !SH while WIN is low} -200 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=MP1 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -560 0 0 {name=l1 lab=D}
 C {lab_pin.sym} 120 -530 0 1 {name=l2 lab=DB}
@@ -106,27 +106,27 @@ C {lab_pin.sym} 1420 -210 0 1 {name=l78 lab=SHBB}
 C {lab_pin.sym} 1420 -270 0 1 {name=l79 lab=VPWR}
 C {lab_pin.sym} 1420 -240 0 1 {name=l80 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -240 0 0 {name=MP21 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 -240 0 0 {name=l81 lab=CKP}
+C {lab_pin.sym} 1640 -240 0 0 {name=l81 lab=Q}
 C {lab_pin.sym} 1680 -210 0 1 {name=l82 lab=e0}
 C {lab_pin.sym} 1680 -270 0 1 {name=l83 lab=VPWR}
 C {lab_pin.sym} 1680 -240 0 1 {name=l84 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -80 0 0 {name=MP22 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -80 0 0 {name=l85 lab=Q}
-C {lab_pin.sym} 120 -50 0 1 {name=l86 lab=e1}
-C {lab_pin.sym} 120 -110 0 1 {name=l87 lab=e0}
+C {lab_pin.sym} 80 -80 0 0 {name=l85 lab=SHB}
+C {lab_pin.sym} 120 -50 0 1 {name=l86 lab=e0}
+C {lab_pin.sym} 120 -110 0 1 {name=l87 lab=VPWR}
 C {lab_pin.sym} 120 -80 0 1 {name=l88 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -80 0 0 {name=MP23 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -80 0 0 {name=l89 lab=SHB}
+C {lab_pin.sym} 340 -80 0 0 {name=l89 lab=SB}
 C {lab_pin.sym} 380 -50 0 1 {name=l90 lab=e1}
 C {lab_pin.sym} 380 -110 0 1 {name=l91 lab=e0}
 C {lab_pin.sym} 380 -80 0 1 {name=l92 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -80 0 0 {name=MP24 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 -80 0 0 {name=l93 lab=SB}
-C {lab_pin.sym} 640 -50 0 1 {name=l94 lab=ERR}
-C {lab_pin.sym} 640 -110 0 1 {name=l95 lab=e1}
+C {lab_pin.sym} 600 -80 0 0 {name=l93 lab=SHBB}
+C {lab_pin.sym} 640 -50 0 1 {name=l94 lab=e1}
+C {lab_pin.sym} 640 -110 0 1 {name=l95 lab=e0}
 C {lab_pin.sym} 640 -80 0 1 {name=l96 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -80 0 0 {name=MP25 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -80 0 0 {name=l97 lab=SHBB}
+C {lab_pin.sym} 860 -80 0 0 {name=l97 lab=WIN}
 C {lab_pin.sym} 900 -50 0 1 {name=l98 lab=ERR}
 C {lab_pin.sym} 900 -110 0 1 {name=l99 lab=e1}
 C {lab_pin.sym} 900 -80 0 1 {name=l100 lab=VPB}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 640 650 0 1 {name=l194 lab=e4}
 C {lab_pin.sym} 640 710 0 1 {name=l195 lab=VGND}
 C {lab_pin.sym} 640 680 0 1 {name=l196 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 880 680 0 0 {name=MN25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 680 0 0 {name=l197 lab=CKP}
+C {lab_pin.sym} 860 680 0 0 {name=l197 lab=WIN}
 C {lab_pin.sym} 900 650 0 1 {name=l198 lab=ERR}
 C {lab_pin.sym} 900 710 0 1 {name=l199 lab=VGND}
 C {lab_pin.sym} 900 680 0 1 {name=l200 lab=VNB}
