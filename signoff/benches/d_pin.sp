@@ -15,7 +15,6 @@ Cerr err 0 4f
 
 .control
 set num_threads=1
-let most = 0
 foreach clock 0 1
   foreach window 0 1
     let clock_level = $clock * vsup
@@ -32,20 +31,8 @@ foreach clock 0 1
     echo "d_pin_ff = $&fall_ff"
     echo "d_pin_clk{$clock}_win{$window}_rise_ff = $&rise_ff"
     echo "d_pin_clk{$clock}_win{$window}_fall_ff = $&fall_ff"
-    set rise_text = "$&rise_ff"
-    set fall_text = "$&fall_ff"
-    setplot const
-    let rise_ff = $rise_text
-    let fall_ff = $fall_text
-    if rise_ff gt most
-      let most = rise_ff
-    end
-    if fall_ff gt most
-      let most = fall_ff
-    end
     destroy all
   end
 end
-echo "d_pin_max_ff = $&most"
 .endc
 .end

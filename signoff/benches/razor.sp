@@ -2,7 +2,7 @@
 
 * One trial is three clock periods. The first edge stores the old value in both the main
 * flop and the shadow latch, D moves to the new value at `arrival` after the second edge
-* (D's half-supply crossing), and Q and ERR are read where the third edge's ramps begin,
+* (D's half-supply crossing), and Q and ERR are read 10 ps before the third edge's ramps begin,
 * just before the integrator samples ERR. CLK and WIN ramp with the slew of the buffer that
 * drives nine flops (slew_ps, 10 to 90 %), and WIN is win_ps wide at half supply. Here WIN
 * rises with CLK, while in the macro it rises a gate or two later, so ERR, which the flop
@@ -21,7 +21,7 @@
 .csparam carry_ramp={carry_ps*1e-12/0.6}
 .csparam driver_index={driver}
 .csparam full={sweep*(driver == 1)}
-.csparam floor_search={supply_search*sweep*(driver == 1)}
+.csparam floor_search={supply_search*(driver == 1)}
 .csparam clock_period={period}
 .csparam first_edge={first}
 .csparam ramp_time={ramp}
@@ -47,7 +47,8 @@ Cerr err 0 4f
 .control
 set num_threads=1
 let edge2 = first_edge + clock_period
-let stop = first_edge + 2 * clock_period - edge / 2 - 1e-12
+let stop = first_edge + 2 * clock_period
+let sample = stop - edge / 2 - 10e-12
 let window_close = edge2 + win_width
 let clock_fall = edge2 + clock_period / 2
 let supply = vsup
@@ -60,11 +61,12 @@ let invert = driver_index eq 2
 foreach falling 0 1
   setplot const
   * the plan of trials on this edge: 0 measures the driver's delay, 1 and 2 test the
-  * bracket, 3 to 11 bisect t_cap to 1 ps, 12 and 13 sit 5 ps either side of it; a full run
+  * bracket, 3 to 11 bisect t_cap to 1 ps, 12 and 13 sit 5 ps either side of it. A full run
   * then steps 1 ps from t_cap - 10 ps to t_cap + 10 ps (14 to 34) and 10 ps from t_cap + 20 ps
-  * to 50 ps past WIN's close, bisects the window's end between the last flagged step and
-  * the next to 0.01 ps, steps 1 ps over the last 10 ps inside it and tries 0.1 ps inside;
-  * any other run bisects the window's end between t_cap + 5 ps and 50 ps past WIN's close
+  * to 50 ps past WIN's close, and bisects the window's end to 0.01 ps between the last flagged
+  * step and the next. Any other run checks 50 ps past WIN's close (14) and bisects the end to
+  * 0.01 ps from t_cap + 5 ps. Last come arrivals inside the end: every 1 ps from 10 ps to 1 ps
+  * inside it in a full run, 10 ps and 1 ps otherwise, and 0.1 ps in both (DR21).
   let lo = -450e-12
   let hi = 62e-12
   let t_cap = 0
@@ -72,6 +74,7 @@ foreach falling 0 1
   let coarse_first = 1000
   let end_first = 1000
   let inside_first = 1000
+  let inside_at = vector(11) + 1
   let limit = 15
   let end_lo = 0
   let end_hi = 0
@@ -128,12 +131,19 @@ foreach falling 0 1
         let coarse_first = 35
         let end_first = coarse_first + floor((win_width + 50e-12 - t_cap - 20e-12) / 10e-12) + 1
         let inside_first = end_first + 10
+        let inside_at = (10 - vector(11)) * 1e-12
+        let inside_at[10] = 0.1e-12
         let limit = inside_first + 11
       else
         let end_first = 15
         let end_lo = t_cap + 5e-12
         let end_hi = win_width + 50e-12
-        let limit = end_first + 9
+        let inside_first = end_first + 16
+        let inside_at = vector(3) * 0
+        let inside_at[0] = 10e-12
+        let inside_at[1] = 1e-12
+        let inside_at[2] = 0.1e-12
+        let limit = inside_first + 3
         let arrival = end_hi
       end
     end
@@ -155,11 +165,13 @@ foreach falling 0 1
       let arrival = (end_lo + end_hi) / 2
     end
     if index ge inside_first
-      let window_end = last_flag
-      let arrival = window_end - 10e-12 + (index - inside_first) * 1e-12
-      if index = limit - 1
-        let arrival = window_end - 0.1e-12
+      * no window: nothing was flagged after t_cap
+      if last_flag lt t_cap
+        break
       end
+      let window_end = last_flag
+      let inside = inside_at[index - inside_first]
+      let arrival = window_end - inside
     end
 
     let start = edge2 + arrival - delay - ramp_time / 2
@@ -173,13 +185,13 @@ foreach falling 0 1
     let half = supply / 2
     meas tran d_cross when v(d)=$&half cross=last
     set cross_text = "$&d_cross"
-    let sample = v(q)[length(v(q)) - 1]
-    set q_text = "$&sample"
-    let sample = v(err)[length(v(err)) - 1]
-    set err_text = "$&sample"
+    meas tran q_end find v(q) at=$&sample
+    set q_text = "$&q_end"
+    meas tran err_end find v(err) at=$&sample
+    set err_text = "$&err_end"
     set rise_text = "-1"
     set shadow_text = "-1"
-    if sample gt 0.9 * supply
+    if err_end gt 0.9 * supply
       meas tran err_rises when v(err)=$&half rise=last
       set rise_text = "$&err_rises"
       if index ge inside_first
@@ -269,16 +281,16 @@ foreach falling 0 1
     if flagged & err_rises - window_close gt settle
       let settle = err_rises - window_close
     end
-    if index ge inside_first
-      if index = inside_first
+    if index ge inside_first & flagged
+      if abs(inside - 10e-12) lt 1e-15
         let settle_10 = err_rises - window_close
         let shadow_10 = shadow_settles - window_close
       end
-      if index = inside_first + 9
+      if abs(inside - 1e-12) lt 1e-15
         let settle_1 = err_rises - window_close
         let shadow_1 = shadow_settles - window_close
       end
-      if index = limit - 1
+      if abs(inside - 0.1e-12) lt 1e-15
         let settle_01 = err_rises - window_close
         let shadow_01 = shadow_settles - window_close
       end
@@ -393,8 +405,8 @@ if floor_search
           let half = supply / 2
           meas tran d_cross when v(d)=$&half cross=last
           set cross_text = "$&d_cross"
-          let sample = v(err)[length(v(err)) - 1]
-          set err_text = "$&sample"
+          meas tran err_end find v(err) at=$&sample
+          set err_text = "$&err_end"
           setplot const
           let d_cross = $cross_text
           let err_end = $err_text
@@ -478,31 +490,31 @@ echo "searches_bracketed = $&bracketed"
 echo "trials = $&trials"
 if full
   echo "late_rise_unflagged = $&unflagged_rise"
-  let value = 1e12 * settle_rise_10
-  echo "err_settle_rise_10ps = $&value"
-  let value = 1e12 * settle_rise_1
-  echo "err_settle_rise_1ps = $&value"
-  let value = 1e12 * settle_rise_01
-  echo "err_settle_rise_0p1ps = $&value"
-  let value = 1e12 * settle_fall_10
-  echo "err_settle_fall_10ps = $&value"
-  let value = 1e12 * settle_fall_1
-  echo "err_settle_fall_1ps = $&value"
-  let value = 1e12 * settle_fall_01
-  echo "err_settle_fall_0p1ps = $&value"
-  let value = 1e12 * shadow_rise_10
-  echo "shadow_settle_rise_10ps = $&value"
-  let value = 1e12 * shadow_rise_1
-  echo "shadow_settle_rise_1ps = $&value"
-  let value = 1e12 * shadow_rise_01
-  echo "shadow_settle_rise_0p1ps = $&value"
-  let value = 1e12 * shadow_fall_10
-  echo "shadow_settle_fall_10ps = $&value"
-  let value = 1e12 * shadow_fall_1
-  echo "shadow_settle_fall_1ps = $&value"
-  let value = 1e12 * shadow_fall_01
-  echo "shadow_settle_fall_0p1ps = $&value"
 end
+let value = 1e12 * settle_rise_10
+echo "err_settle_rise_10ps = $&value"
+let value = 1e12 * settle_rise_1
+echo "err_settle_rise_1ps = $&value"
+let value = 1e12 * settle_rise_01
+echo "err_settle_rise_0p1ps = $&value"
+let value = 1e12 * settle_fall_10
+echo "err_settle_fall_10ps = $&value"
+let value = 1e12 * settle_fall_1
+echo "err_settle_fall_1ps = $&value"
+let value = 1e12 * settle_fall_01
+echo "err_settle_fall_0p1ps = $&value"
+let value = 1e12 * shadow_rise_10
+echo "shadow_settle_rise_10ps = $&value"
+let value = 1e12 * shadow_rise_1
+echo "shadow_settle_rise_1ps = $&value"
+let value = 1e12 * shadow_rise_01
+echo "shadow_settle_rise_0p1ps = $&value"
+let value = 1e12 * shadow_fall_10
+echo "shadow_settle_fall_10ps = $&value"
+let value = 1e12 * shadow_fall_1
+echo "shadow_settle_fall_1ps = $&value"
+let value = 1e12 * shadow_fall_01
+echo "shadow_settle_fall_0p1ps = $&value"
 if floor_search
   let value = floor_hi * floor_found - (1 - floor_found)
   echo "flagging_floor_v = $&value"
