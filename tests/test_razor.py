@@ -126,7 +126,7 @@ def benches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
     razor = [extracted(), *sum_cells()]
     decks = {
-        "ideal": header(entry, razor, driver=0, sweep=0, supply_search=0) + RAZOR.read_text(),
+        "ideal": header(entry, razor, driver=0, sweep=0, supply_search=0, resolve=1) + RAZOR.read_text(),
         "xor2": header(entry, razor, driver=1, sweep=0, supply_search=1) + RAZOR.read_text(),
         "energy": header(entry, [extracted(), KIT_CELLS]) + CLOCK_ENERGY.read_text(),
         "pin": header(entry, [extracted()]) + D_PIN.read_text(),
@@ -157,7 +157,7 @@ def run_section(folder, lets, body, prints=()):
 def test_razor_picks_the_earlier_deadline_and_end_and_the_later_settling(tmp_path, rise, fall):
     lets = {"t_cap_rise": rise, "t_cap_fall": fall, "end_rise": 300e-12 + rise, "end_fall": 300e-12 + fall,
             "settle_rise": 100e-12 + rise, "settle_fall": 100e-12 + fall, "win_width": 340e-12,
-            "driver_index": 1, "full": 0, "floor_search": 0}
+            "driver_index": 1, "full": 0, "floor_search": 0, "resolve_end": 0}
     for name in ("early_rise", "early_fall", "late_rise", "late_fall", "silent_rise", "silent_fall", "bracketed",
                  "trials", "delay_rise", "delay_fall", "arrival_error", "dip_rise", "dip_fall"):
         lets[name] = 0
@@ -223,7 +223,7 @@ def stand_in(q_share, err_share, d_load=""):
 
 
 def run_stand_in(folder, q_share, err_share, driver=0, d_load=""):
-    deck = header(corner(), models=False, driver=driver, sweep=0, supply_search=0) + stand_in(
+    deck = header(corner(), models=False, driver=driver, sweep=0, supply_search=0, resolve=1) + stand_in(
         q_share, err_share, d_load) + RAZOR.read_text()
     return run(deck, folder)
 

@@ -13,7 +13,8 @@
 * output does into a sum cell (carry_ps, 20 to 80 %). The sum cells are the flop's drivers in
 * the macro. With sweep = 1 the xor2_1 run sweeps the whole detection window, settles the
 * window's end to 0.01 ps and, where supply_search = 1, searches the lowest supply that still flags
-* late data; every other run bisects t_cap and the window's end only.
+* late data; every other run bisects t_cap and the window's end only, the end to 0.01 ps with
+* the settling points of DR21 where resolve = 1.
 .param period=1.5n first=0.3n ramp=50p
 .csparam vsup={vdd}
 .csparam win_width={win_ps*1e-12}
@@ -21,6 +22,7 @@
 .csparam carry_ramp={carry_ps*1e-12/0.6}
 .csparam driver_index={driver}
 .csparam full={sweep*(driver == 1)}
+.csparam resolve_end={max(resolve, sweep*(driver == 1))}
 .csparam floor_search={supply_search*(driver == 1)}
 .csparam clock_period={period}
 .csparam first_edge={first}
@@ -64,9 +66,10 @@ foreach falling 0 1
   * bracket, 3 to 11 bisect t_cap to 1 ps, 12 and 13 sit 5 ps either side of it. A full run
   * then steps 1 ps from t_cap - 10 ps to t_cap + 10 ps (14 to 34) and 10 ps from t_cap + 20 ps
   * to 50 ps past WIN's close, and bisects the window's end to 0.01 ps between the last flagged
-  * step and the next. Any other run checks 50 ps past WIN's close (14) and bisects the end to
-  * 0.01 ps from t_cap + 5 ps. Last come arrivals inside the end: every 1 ps from 10 ps to 1 ps
-  * inside it in a full run, 10 ps and 1 ps otherwise, and 0.1 ps in both (DR21).
+  * step and the next. Any other run checks 50 ps past WIN's close (14) and bisects the end from
+  * t_cap + 5 ps, to 1 ps, or to 0.01 ps where resolve = 1. Last come arrivals inside the end:
+  * every 1 ps from 10 ps to 1 ps inside it in a full run, 10 ps and 1 ps where resolve = 1, and
+  * 0.1 ps in both (DR21).
   let lo = -450e-12
   let hi = 62e-12
   let t_cap = 0
@@ -138,12 +141,16 @@ foreach falling 0 1
         let end_first = 15
         let end_lo = t_cap + 5e-12
         let end_hi = win_width + 50e-12
-        let inside_first = end_first + 16
-        let inside_at = vector(3) * 0
-        let inside_at[0] = 10e-12
-        let inside_at[1] = 1e-12
-        let inside_at[2] = 0.1e-12
-        let limit = inside_first + 3
+        let inside_first = end_first + 9
+        let limit = inside_first
+        if resolve_end
+          let inside_first = end_first + 16
+          let inside_at = vector(3) * 0
+          let inside_at[0] = 10e-12
+          let inside_at[1] = 1e-12
+          let inside_at[2] = 0.1e-12
+          let limit = inside_first + 3
+        end
         let arrival = end_hi
       end
     end
@@ -491,30 +498,32 @@ echo "trials = $&trials"
 if full
   echo "late_rise_unflagged = $&unflagged_rise"
 end
-let value = 1e12 * settle_rise_10
-echo "err_settle_rise_10ps = $&value"
-let value = 1e12 * settle_rise_1
-echo "err_settle_rise_1ps = $&value"
-let value = 1e12 * settle_rise_01
-echo "err_settle_rise_0p1ps = $&value"
-let value = 1e12 * settle_fall_10
-echo "err_settle_fall_10ps = $&value"
-let value = 1e12 * settle_fall_1
-echo "err_settle_fall_1ps = $&value"
-let value = 1e12 * settle_fall_01
-echo "err_settle_fall_0p1ps = $&value"
-let value = 1e12 * shadow_rise_10
-echo "shadow_settle_rise_10ps = $&value"
-let value = 1e12 * shadow_rise_1
-echo "shadow_settle_rise_1ps = $&value"
-let value = 1e12 * shadow_rise_01
-echo "shadow_settle_rise_0p1ps = $&value"
-let value = 1e12 * shadow_fall_10
-echo "shadow_settle_fall_10ps = $&value"
-let value = 1e12 * shadow_fall_1
-echo "shadow_settle_fall_1ps = $&value"
-let value = 1e12 * shadow_fall_01
-echo "shadow_settle_fall_0p1ps = $&value"
+if resolve_end
+  let value = 1e12 * settle_rise_10
+  echo "err_settle_rise_10ps = $&value"
+  let value = 1e12 * settle_rise_1
+  echo "err_settle_rise_1ps = $&value"
+  let value = 1e12 * settle_rise_01
+  echo "err_settle_rise_0p1ps = $&value"
+  let value = 1e12 * settle_fall_10
+  echo "err_settle_fall_10ps = $&value"
+  let value = 1e12 * settle_fall_1
+  echo "err_settle_fall_1ps = $&value"
+  let value = 1e12 * settle_fall_01
+  echo "err_settle_fall_0p1ps = $&value"
+  let value = 1e12 * shadow_rise_10
+  echo "shadow_settle_rise_10ps = $&value"
+  let value = 1e12 * shadow_rise_1
+  echo "shadow_settle_rise_1ps = $&value"
+  let value = 1e12 * shadow_rise_01
+  echo "shadow_settle_rise_0p1ps = $&value"
+  let value = 1e12 * shadow_fall_10
+  echo "shadow_settle_fall_10ps = $&value"
+  let value = 1e12 * shadow_fall_1
+  echo "shadow_settle_fall_1ps = $&value"
+  let value = 1e12 * shadow_fall_01
+  echo "shadow_settle_fall_0p1ps = $&value"
+end
 if floor_search
   let value = floor_hi * floor_found - (1 - floor_found)
   echo "flagging_floor_v = $&value"
