@@ -163,3 +163,78 @@ After the first cells were simulated beside the kit's, a move of every pfet to p
      - A flavour parameter in the template alone cannot make a low-leakage variant. With an hvtp band drawn, Magic extracts every pfet under it as pfet_01v8_hvt, and LVS against the xschem schematic fails.
      - A later low-leakage variant switches the schematic's device name, Magic's device type and the hvtp band together.
      - Not covered yet. No low-leakage variant is planned in the order of work.
+
+Review of the drawn Razor flop by simulation
+--------------------------------------------
+
+The Razor flop of step 4 (38 transistors, D feeding both transmission gates directly) was simulated on its extracted netlist by one reviewer, with the library's own sum cells driving D in place of the razor bench's ideal 50 ps ramp. The reviewer first reproduced the bench's figures (t_cap 43 / -17 ps at tt). The flop was redesigned to answer the four findings below, and the razor bench now drives D from the sum cells and WIN at its buffer's slew. The figures in the last column are from ``signoff run signoff/axc7t.toml`` on the commit that closed these findings (XXRUN), as *The axc7t library* (Razor bench) tables them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR18
+     - high
+     - At ss with W = 450 ps and D rising from the extracted ``axc7t__xor2_1`` 224 ps after the edge, Q and ERR both ended at 0 V. Every rising arrival from 224 to 350 ps was silent, inside the window that the plan read as (71, 350) ps. D fed both transmission gates and loaded its driver with 11 to 13 fF, so xor2_1 rose in 568 ps at tt, and t_cap moved from 35 to -138 ps.
+     - D is buffered inside the cell by an inverter whose output DB feeds both transmission gates, and Q comes from an output inverter so that Q still equals D. The D pin is 1.3 to XX fF in every CLK and WIN state. The razor bench drives D from xor2_1 and xnor2_1 as well as the ideal ramp.
+     - Rows ``razor_quiet_*``, ``razor_flag_*``, ``razor_silent`` and ``razor_searches`` for each of the three drivers at tt, ss and ff, ``razor_d_pin`` (at most 2.5 fF), and ``razor_late_rise``, which holds DR18's case: at ss, every rising arrival from xor2_1 after t_cap and up to W - 100 ps must be flagged. That row is open in ``signoff/pending``, because the buffer lengthens the shadow's setup (DR23): XX arrivals of the sweep from XX ps to 350 ps end unflagged, all past the window's measured end, and none of them inside it.
+   * - DR19
+     - medium
+     - The shadow node, holding the opposite value, shared its charge onto D when WIN opened. A settled D dipped from 1.80 to 1.10 V 68 ps after the edge, and a D mid-slew at the edge was captured wrong and flagged.
+     - The same input buffer isolates D from both latches.
+     - The razor bench prints D's dip with xor2_1 driving (``d_dip_rise_mv``, ``d_dip_fall_mv``): XX mV at most at any corner. ``tests/test_razor.py`` holds the tt figure to a second bench.
+   * - DR20
+     - medium
+     - With WIN ramping in 250 ps, the keeper's pull-up, enabled by WIN itself, turned on while the pass nfet still conducted and fought a falling D. The falling window end moved from 275 to 230 ps, a shadow setup of 110 ps against the 100 ps planned.
+     - The keeper is enabled by two further phases of the cell's own, WIND and WINDB (two and three inverters after WIN), so it turns on only after both pass devices are off. The bench drives CLK and WIN with the slew of their planned buffer (150, 200 and 120 ps from 10 to 90 % at tt, ss and ff).
+     - The razor bench at every corner, for each driver. Its window-end figures are taken with that slew.
+   * - DR21
+     - medium
+     - At ss, a rise 10, 1, 0.1 and 0.01 ps inside the window's end brought ERR to half supply 286, 449, 645 and 805 ps after WIN closed, about 70 ps an e-fold, while T4 took a nominal shadow D-to-Q.
+     - T4 in *Adder macro timing* takes ERR's settling for an arrival 0.1 ps inside the window's end, and states the residual risk for arrivals closer than that.
+     - The razor bench's xor2_1 run bisects each edge's window end to 0.01 ps and prints ERR's settling for arrivals 10, 1 and 0.1 ps inside it (``err_settle_*``), at every corner. ``tests/test_razor.py`` holds the 10 ps figure at tt to a second bench.
+
+Review of the third turn's changes
+----------------------------------
+
+A reviewer read the plan of the third turn and the work orders drawn from it, and found five faults. Each is fixed in *axcarry architecture* or in the work order it touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR22
+     - high
+     - Padding was set at ff alone, with t_launch,min at dfxtp_1's ff clock-to-Q at every condition. With cells 1.8 times slower near V_floor, W = 486 ps and the next add reaches D 47 ps before WIN closes, so quiet flags, and at ss the same sum is 30 ps short.
+     - t_launch,min is taken at each condition, padding must meet T3 at tt, ss and ff, and the quiet bench checks V_floor.
+     - Not covered yet. Step 6, the timing part (padding at every corner) and the quiet bench at V_floor.
+   * - DR23
+     - high
+     - A buffer on D adds about 85 ps at tt and 120 ps at ss before both gates, so the shadow's setup, measured at the pin, grows past the razor_window row's 100 ps, and t_cap moves earlier by as much, which T1 and T2 must carry. A DR18 row fixed at 224 ps would then measure the buffer, not the fault.
+     - The razor_window row keeps its bound of 100 ps, and its miss is a row of ``signoff/pending`` with the measured figure. The DR18 row flags every arrival from t_cap to W - 100 ps with xor2_1 driving, and *Adder macro timing* takes the measured t_cap and t_su,shadow.
+     - ``razor_window`` and ``razor_late_rise`` are open rows of ``signoff/pending`` with their figures (t_su,shadow XX ps at tt and XX ps at ss, with xor2_1 driving). *Adder macro timing* (Razor flop figures) carries the measured t_cap and t_su,shadow into T1 and T2.
+   * - DR24
+     - medium
+     - T4's arrival 0.1 ps inside the window's end sat on the bench's 1 ps grid, so the point lay 0.1 to 1.1 ps inside, where ERR at ss settles anywhere from about 440 to 645 ps, and T4 could pass on paper with ERR 200 ps late.
+     - The bench bisects the end to 0.01 ps before placing the 10, 1 and 0.1 ps points.
+     - The razor bench's full run (10 bisection steps from the 10 ps bracket that the sweep leaves, at every corner), and the stand-in and section tests of ``tests/test_razor.py``.
+   * - DR25
+     - medium
+     - The CI minutes did not add up: three drivers triple the razor deck, ``signoff`` runs a fault's row at every corner, and the macro's benches and faults come to 12 to 50 minutes on 2 cores against 25.
+     - The full razor sweep runs with the slowest driver only, fault rows run at tt alone, both launch limits run only where an inequality uses them, and the macro's CI line is set from the cycle count times the measured cost of a cycle.
+     - Partly covered. The razor bench sweeps with xor2_1 alone and bisects for the other drivers, and the planted comparator fault is bound to ``razor_fault_flag``, a short run at tt (XXs in the CI run of XXRUN). The macro's share comes with step 6.
+   * - DR26
+     - medium
+     - Icarus ignores ``specify`` without ``-gspecify``, so WIN's pulse is 0 ns wide and "ERR low throughout" proves nothing. With it, an unpadded netlist whose inputs switch at the clock edge reaches S[0] inside the window, and ERR rises on every changed S[0].
+     - The gate-level run uses ``-gspecify``, switches inputs at CLK's falling edge, and leaves the window's timing to the quiet bench.
+     - Not covered yet. Step 6, the gate-level run.

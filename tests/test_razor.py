@@ -159,7 +159,7 @@ def test_razor_picks_the_earlier_deadline_and_end_and_the_later_settling(tmp_pat
             "settle_rise": 100e-12 + rise, "settle_fall": 100e-12 + fall, "win_width": 340e-12,
             "driver_index": 1, "full": 0, "floor_search": 0, "resolve_end": 0}
     for name in ("early_rise", "early_fall", "late_rise", "late_fall", "silent_rise", "silent_fall", "bracketed",
-                 "trials", "delay_rise", "delay_fall", "arrival_error", "dip_rise", "dip_fall"):
+                 "trials", "delay_rise", "delay_fall", "arrival_error", "offset_error", "dip_rise", "dip_fall"):
         lets[name] = 0
     for edge in ("rise", "fall"):
         for point in ("10", "1", "01"):
@@ -254,11 +254,17 @@ def test_razor_flags_above_ninety_percent_and_then_finds_no_closing_window(tmp_p
 
 
 def test_razor_sees_a_d_pin_that_loads_its_driver_more_after_the_edge(tmp_path):
-    # 20 fF joins D while CLK is high, so the driver's delay taken in the CLK-low phase places the
-    # trials near the edge tens of ps too early, which razor_arrivals must refuse
+    # 20 fF joins D while CLK is high, so trials placed by the driver's delay in the CLK-low phase
+    # reach D tens of ps late after the edge. This stand-in always holds Q low, so falling D is
+    # captured up to the bracket's end after the edge, where the load switches in under the
+    # trials beside t_cap and moves them off t_cap - 5 ps and t_cap + 5 ps
     load = ".model clocked sw vt=0.9 ron=1 roff=1e12\nSload D extra CLK VGND clocked\nCextra extra VGND 20f\n"
-    assert one(run_stand_in(tmp_path / "loaded", 0, 0, driver=1, d_load=load), "arrival_error") > 5
-    assert one(run_stand_in(tmp_path / "plain", 0, 0, driver=1), "arrival_error") < 0.5
+    loaded = run_stand_in(tmp_path / "loaded", 0, 0, driver=1, d_load=load)
+    assert one(loaded, "arrival_error") > 5
+    assert one(loaded, "offset_error") > 1
+    plain = run_stand_in(tmp_path / "plain", 0, 0, driver=1)
+    assert one(plain, "arrival_error") < 0.5
+    assert one(plain, "offset_error") < 0.5
 
 
 def test_razor_bench_without_its_cell_fails(tmp_path):

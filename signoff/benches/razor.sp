@@ -57,6 +57,7 @@ let supply = vsup
 let bracketed = 0
 let trials = 0
 let arrival_error = 0
+let offset_error = 0
 * xnor2_1 with B low inverts its input
 let invert = driver_index eq 2
 
@@ -73,6 +74,9 @@ foreach falling 0 1
   let lo = -450e-12
   let hi = 62e-12
   let t_cap = 0
+  let t_cap_reached = 0
+  let lo_reached = 0
+  let last_reached = -1
   let delay = 0
   let coarse_first = 1000
   let end_first = 1000
@@ -233,15 +237,17 @@ foreach falling 0 1
     destroy all
     let trials = trials + 1
 
+    * where D really crossed: trials are placed by the driver's delay in the CLK-low phase,
+    * and near the edge the input buffer's load moves D's crossing by a few ps
+    let reached = d_cross - edge2
     if index = 0
-      * D's crossing when the input moves alone in the CLK-low phase gives the driver's delay
-      let delay = d_cross - edge2 - arrival
+      let delay = reached - arrival
     else
-      let miss = abs(d_cross - edge2 - arrival)
+      let miss = abs(reached - arrival)
       if miss gt arrival_error
         let arrival_error = miss
       end
-      let record_arrival[record_count] = arrival
+      let record_arrival[record_count] = reached
       let record_right[record_count] = right
       let record_flagged[record_count] = flagged
       let record_count = record_count + 1
@@ -249,6 +255,7 @@ foreach falling 0 1
 
     if index = 1
       let dip = $dip_text
+      let lo_reached = reached
       if right
         let bracketed = bracketed + 1
       end
@@ -259,21 +266,32 @@ foreach falling 0 1
     if index gt 2 & index lt 12
       if captured
         let lo = arrival
+        let lo_reached = reached
       else
         let hi = arrival
       end
     end
     if index = 12
       let early = err_end gt supply / 2
+      let t_cap_reached = lo_reached
+      let miss = abs(reached - t_cap_reached + 5e-12)
+      if miss gt offset_error
+        let offset_error = miss
+      end
     end
     if index = 13
       let late = err_end gt supply / 2
+      let miss = abs(reached - t_cap_reached - 5e-12)
+      if miss gt offset_error
+        let offset_error = miss
+      end
     end
     if full = 0 & index = 14 & flagged = 0
       let bracketed = bracketed + 1
     end
     if index gt 0 & flagged & arrival gt last_flag
       let last_flag = arrival
+      let last_reached = reached
     end
     if full & index ge 14 & index lt end_first
       let sweep_end = arrival
@@ -304,8 +322,10 @@ foreach falling 0 1
     end
     let index = index + 1
   end
-  * the window's end is the latest flagged arrival, which the last bisection leaves in end_lo
-  let window_end = last_flag
+  * the window's end is the latest flagged arrival, which the last bisection leaves in end_lo;
+  * from here on t_cap and the end are where D really crossed
+  let window_end = last_reached
+  let t_cap = t_cap_reached
 
   * silent errors: wrong and unflagged no later than the window's end; DR18: unflagged
   * arrivals after t_cap and no later than W - 100 ps
@@ -489,6 +509,8 @@ let value = 1e12 * delay_fall
 echo "driver_delay_fall = $&value"
 let value = 1e12 * arrival_error
 echo "arrival_error = $&value"
+let value = 1e12 * offset_error
+echo "offset_error = $&value"
 let value = 1e3 * dip_rise
 echo "d_dip_rise_mv = $&value"
 let value = 1e3 * dip_fall

@@ -31,6 +31,6 @@ The project needs the tools of its machine: `PDK_ROOT` with sky130A, xschem, Mag
 | `flow/` | the OpenROAD script with its tracks, taps and power grid, and the KLayout stream step |
 | `cells/CELL/` | each cell's xschem schematic and symbol, its `layout.py`, and `cell.toml` with its outputs' functions |
 | `lib/` | committed LEF, Liberty at tt, ss and ff, and Verilog (generated; copied by `make lef` and `make update-lib`) |
-| `signoff/` | the `signoff` configuration, the razor and clock-energy benches (`signoff/benches/`) and the list of open items |
+| `signoff/` | the `signoff` configuration, the razor, D-pin and clock-energy benches of the Razor flop (`signoff/benches/`) and the list of open items |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the library, its characterisation, placement and routing, the review findings and the macro's timing |
