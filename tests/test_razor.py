@@ -174,7 +174,7 @@ def test_razor_picks_the_earlier_deadline_and_end_and_the_later_settling(tmp_pat
 
 
 # silent errors up to the window's end, and DR18's unflagged rises after t_cap up to W - 100 ps
-COUNT = ("  * silent errors", "  if $falling = 0")
+COUNT = ("  * silent errors", "  let t_cap = t_cap_reached")
 
 
 def count(folder, trials, t_cap=-40e-12, window_end=200e-12):

@@ -3,10 +3,8 @@
 * One trial is three clock periods. The first edge stores the old value in both the main
 * flop and the shadow latch, D moves to the new value at `arrival` after the second edge
 * (D's half-supply crossing), and Q and ERR are read 10 ps before the third edge's ramps begin,
-* just before the integrator samples ERR. CLK and WIN ramp with the slew of the buffer that
-* drives nine flops (slew_ps, 10 to 90 %), and WIN is win_ps wide at half supply. Here WIN
-* rises with CLK, while in the macro it rises a gate or two later, so ERR, which the flop
-* holds low while WIN is high, is read before the ramps.
+* a little ahead of the integrator's edge. CLK and WIN ramp with the slew of the buffer that
+* drives nine flops (slew_ps, 10 to 90 %), and WIN is win_ps wide at half supply.
 *
 * driver selects what drives D: 0 an ideal 50 ps ramp, 1 the extracted axc7t__xor2_1 and
 * 2 the extracted axc7t__xnor2_1, each sum cell with B low and A ramping as a grey element's
@@ -52,7 +50,6 @@ let edge2 = first_edge + clock_period
 let stop = first_edge + 2 * clock_period
 let sample = stop - edge / 2 - 10e-12
 let window_close = edge2 + win_width
-let clock_fall = edge2 + clock_period / 2
 let supply = vsup
 let bracketed = 0
 let trials = 0
@@ -247,7 +244,7 @@ foreach falling 0 1
       if miss gt arrival_error
         let arrival_error = miss
       end
-      let record_arrival[record_count] = reached
+      let record_arrival[record_count] = arrival
       let record_right[record_count] = right
       let record_flagged[record_count] = flagged
       let record_count = record_count + 1
@@ -322,10 +319,10 @@ foreach falling 0 1
     end
     let index = index + 1
   end
-  * the window's end is the latest flagged arrival, which the last bisection leaves in end_lo;
-  * from here on t_cap and the end are where D really crossed
-  let window_end = last_reached
-  let t_cap = t_cap_reached
+  * the window's end is the latest flagged arrival, which the last bisection leaves in end_lo.
+  * Trials are counted in the order in which the driver's input moved, which D's own crossing
+  * can break by a fraction of a ps at the end; the figures give where D really crossed.
+  let window_end = last_flag
 
   * silent errors: wrong and unflagged no later than the window's end; DR18: unflagged
   * arrivals after t_cap and no later than W - 100 ps
@@ -343,6 +340,8 @@ foreach falling 0 1
     let position = position + 1
   end
 
+  let t_cap = t_cap_reached
+  let window_end = last_reached
   if $falling = 0
     let t_cap_rise = t_cap
     let early_rise = early
