@@ -1,47 +1,44 @@
 from axcarry.layout import Cell
 
-# Blocks from left to right: master latch, MB inverter, clock buffer, slave latch, Q inverter,
-# AOI22, SHB inverter, shadow latch (mirrored) and WINB inverter.
-#
-# In each latch the transmission gate and the clocked feedback share their clock columns, with
-# the feedback stacks turned so that the clocked device sits at the rail:
-#   n: DN | TN | X | DATA | x | TP | VGND     p: VPWR | TN | x | DATA | X | TP | DN
-# DN (D, MB, D) and X (M, S, SH) have to cross. DN stays on li1, with a strap at its nfet, the
-# high channel and a stub to its pfet. X climbs a strap to the pad row and reaches its pfet on
-# met1. The data gate (MB, Q, SHB) takes its net on the low channel from the inverter beside it.
-#
-# D feeds both the master and the shadow latch, so it crosses the cell on met1 track 0.51, and
-# Magic's LEF lists that wire under D's pin.
-
-# rows and channels (um)
+# rows, lanes and tracks (um)
 N_LI = (0.255, 0.585)
 N_CUT = (0.335, 0.505)
 P_LI = (1.785, 2.115)
 P_CUT = (1.865, 2.035)
 LOW = (0.755, 0.925)
 HIGH = (1.445, 1.615)
-PAD_CUT = (1.10, 1.27)
-PAD_TALL = (1.02, 1.35)
-PAD_LOW_CUT = (1.02, 1.19)  # a low pad's li clears the high channel, so it needs no width
-PAD_LOW = (0.94, 1.27)
+PAD_CUT = {"low": (1.02, 1.19), "mid": (1.10, 1.27)}
+PAD_POLY = {"low": (0.94, 1.27), "mid": (1.02, 1.35)}
 NPC_BOTTOM = 0.92  # npc 0.10 under a low pad's contact (licon.15)
-STRAP_TOP = 1.275  # X's strap stops under the high channel
-
-# mcon centres, one per row, and met1 track centres
 VIA_Y = {"n": 0.495, "low": 0.84, "pad": 1.185, "high": 1.53, "p": 1.885}
 TRACK = {1: 0.51, 2: 0.85, 3: 1.19, 4: 1.53, 5: 1.87}
 
 HALF = 0.085
 WIRE = 0.07
-
-# latch columns and pads, from the DN contact
-LATCH = {"c0": 0.0, "g0": 0.34, "c1": 0.77, "g1": 0.985, "c2": 1.235, "g2": 1.53, "c3": 1.745,
-         "p0": 0.34, "p1": 1.11, "p2": 1.59}
-# the shadow latch's first gate has no pad: poly in the pad row joins it to the WINB inverter's gate
-LATCH_BRIDGED = {"c0": 0.0, "g0": 0.215, "c1": 0.43, "g1": 0.645, "c2": 0.88, "g2": 1.19, "c3": 1.405,
-                 "p1": 0.77, "p2": 1.25}
-BREAK = 0.52  # contact to contact across a diffusion break
 END = 0.125  # diffusion past a contact's centre
+GATE_HALF = 0.075
+
+# column centres (um), left to right
+X = {
+    # S inverter, slave, clock pair, M inverter, master and D
+    "a0": 0.26, "gS": 0.475, "pS": 0.6, "a1": 0.69, "c0": 1.21, "gCKP": 1.425, "pCKP": 1.5,
+    "vCKP": 1.58, "c1": 1.64, "gSB": 1.92, "pSB": 2, "c2": 2.42, "gCKN": 2.635, "pCKN": 2.76,
+    "c3": 2.85, "k0": 3.37, "gCLK": 3.585, "pCLK": 3.79, "k1": 3.8, "pinCLK": 3.91, "gCKNi": 4.21,
+    "pCKNi": 4.34, "k2": 4.68, "kCKP": 4.71, "vMB": 5.035, "jCKN0": 5.065, "b0": 5.2, "gM": 5.415,
+    "pM": 5.54, "b1": 5.63, "jCKN1": 5.895, "d0": 6.25, "gA0": 6.465, "pA0": 6.62, "d1": 6.68,
+    "gA1": 7.04, "pMB": 7.12, "d2": 7.54, "gA2": 7.755, "pCKPm": 7.97, "d3": 7.97, "gD": 8.39,
+    "pinD": 8.51, "pD": 8.51, "d4": 8.875,
+    # shadow latch, WIN pair, SH pair, comparator, Q inverter
+    "vDB": 9.23, "gWIND": 9.375, "pWIND": 9.585, "s1": 9.925, "gSHB": 10.14, "pSHB": 10.265,
+    "vSHB": 10.265, "s2": 10.355, "gWINB": 10.685, "s3": 10.9, "vSH": 11.255, "w0": 11.625,
+    "gWINBi": 11.84, "pWINB": 12.045, "w1": 12.055, "gWIN": 12.465, "pWIN": 12.545, "pinWIN": 12.65,
+    "w2": 12.99, "h0": 13.51, "gSH": 13.725, "pSH": 13.93, "h1": 13.94, "gSHBi": 14.35,
+    "pSHBi": 14.43, "h2": 14.85, "q0": 15.37, "pSHBB": 15.375, "gSHBB": 15.585, "q1": 15.8,
+    "pSBc": 16.005, "gSBc": 16.015, "pinERR": 16.33, "q2": 16.685, "gQ": 16.9, "pQ": 17.025,
+    "q3": 17.115, "gSHBc": 17.445, "pSHBc": 17.505, "q4": 17.66, "pinQ": 18.17, "z0": 18.18,
+    "gSBq": 18.395, "pSBq": 18.54, "z1": 18.61,
+}
+SITES = 42
 
 
 class RazorCell(Cell):
@@ -66,10 +63,17 @@ class Razor:
     def run(self, x0, x1, span):
         self.cell.wire(min(x0, x1), max(x0, x1), span)
 
+    def stub(self, x0, x1, y):
+        """li1 one contact tall at y from column x0 to column x1, for a pin beside its net."""
+        self.li(min(x0, x1) - HALF, y - HALF, max(x0, x1) + HALF, y + HALF)
+
     # devices
-    def diffusion(self, x0, x1):
-        for kind in ("n", "p"):
-            self.cell.diffusion(kind, x0 - END, x1 + END)
+    def strip(self, kind, x0, x1):
+        """Diffusion in one band from the contact at x0 to the contact at x1."""
+        self.cell.diffusion(kind, round(x0 - END, 3), round(x1 + END, 3))
+
+    def gate(self, x):
+        self.cell.gate(x)
 
     def contact(self, kind, x, rail=False):
         cut, li = (N_CUT, N_LI) if kind == "n" else (P_CUT, P_LI)
@@ -81,26 +85,33 @@ class Razor:
             y1 = self.cell.t.height
         self.strap(x, y0, y1)
 
+    def rails(self, x):
+        self.contact("n", x, rail=True)
+        self.contact("p", x, rail=True)
+
     def output(self, x):
         """n and p contacts at x joined by a strap across the gap."""
         self.contact("n", x)
         self.contact("p", x)
         self.strap(x, N_LI[0], P_LI[1])
 
-    def pad(self, x, gate, shape="tall"):
-        """A poly contact at x on the gate at `gate`.
+    def pad(self, x, gate, shape):
+        """A poly contact at x on the gate at `gate`, its poly reaching over to the gate.
 
-        A wide pad lets a channel pass above and below it; a low pad clears the high channel
-        but not the low one.
+        A low pad (contact 1.02-1.19, li 0.94-1.27) clears the high lane. A wide pad (contact
+        1.10-1.27, li 0.33 wide and no taller than the cut) clears both lanes.
         """
-        cell = self.cell
-        cut, span = (PAD_LOW_CUT, PAD_LOW) if shape == "low" else (PAD_CUT, PAD_TALL)
-        cell.paint("pc", x - HALF, cut[0], x + HALF, cut[1])
-        cell.poly(min(x - 0.135, gate - 0.075), span[0], max(x + 0.135, gate + 0.075), span[1])
+        row = "low" if shape == "low" else "mid"
+        cut, poly = PAD_CUT[row], PAD_POLY[row]
+        self.cell.paint("pc", x - HALF, cut[0], x + HALF, cut[1])
+        self.cell.poly(min(x - 0.135, gate - GATE_HALF), poly[0], max(x + 0.135, gate + GATE_HALF), poly[1])
         if shape == "wide":
-            self.li(x - 0.165, PAD_CUT[0], x + 0.165, PAD_CUT[1])
+            self.li(x - 0.165, cut[0], x + 0.165, cut[1])
         else:
-            self.strap(x, *span)
+            self.strap(x, *poly)
+
+    def bridge(self, left, right):
+        self.cell.poly(left - GATE_HALF, PAD_POLY["mid"][0], right + GATE_HALF, PAD_POLY["mid"][1])
 
     # met1
     def via(self, x, row):
@@ -114,225 +125,250 @@ class Razor:
         self.cell.metal(x - WIRE, min(y0, y1), x + WIRE, max(y0, y1))
 
 
-def latch(r, at, flip, bridged=False):
-    """Columns of a latch from its DN contact at x = at, running right, or left with flip."""
-    sign = -1 if flip else 1
-    table = LATCH_BRIDGED if bridged else LATCH
-    x = {name: round(at + sign * value, 4) for name, value in table.items()}
-    r.diffusion(min(x["c0"], x["c3"]), max(x["c0"], x["c3"]))
-    for gate in ("g0", "g1", "g2"):
-        r.cell.gate(x[gate])
-
-    # DN: strap at its nfet, high channel, stub to its pfet
-    r.contact("n", x["c0"])
-    r.contact("p", x["c3"])
-    r.strap(x["c0"], N_LI[0], HIGH[1])
-    r.run(x["c0"], x["c3"], HIGH)
-    r.strap(x["c3"], HIGH[0], P_LI[0])
-
-    # X: strap to the pad row, met1 over to its pfet
-    r.contact("n", x["c1"])
-    r.contact("p", x["c2"])
-    r.strap(x["c1"], N_LI[0], STRAP_TOP)
-    r.via(x["c1"], "pad")
-    r.wire(x["c1"], x["c2"], 3)
-    r.drop(x["c2"], TRACK[3], TRACK[5])
-    r.via(x["c2"], "p")
-
-    # rails
-    r.contact("p", x["c0"], rail=True)
-    r.contact("n", x["c3"], rail=True)
-
-    # pads: the data gate reaches down to the low channel
-    if not bridged:
-        r.pad(x["p0"], x["g0"], "low")
-    r.pad(x["p1"], x["g1"], "low")
-    r.pad(x["p2"], x["g2"], "wide")
-    r.strap(x["p1"], LOW[0], PAD_LOW[0])
-    return x
-
-
-def inverter(r, rail):
-    """rails | gate | output, running right from the rail contact, with a wide pad beside it."""
-    x = {"r": rail, "g": rail + 0.215, "o": rail + 0.43, "pad": rail + 0.01}
-    r.diffusion(x["r"], x["o"])
-    r.cell.gate(x["g"])
-    r.contact("n", x["r"], rail=True)
-    r.contact("p", x["r"], rail=True)
-    r.output(x["o"])
-    r.pad(x["pad"], x["g"], "wide")
-    return x
-
-
-def aligned(x, offset=0.0):
-    """The least x' >= x that puts x' + offset on a pin track."""
-    k = -(-(x + offset - 0.23 - 1e-9) // 0.46)
-    return round(0.23 + 0.46 * k - offset, 4)
-
-
-def draw(sites=32):
-    r = Razor(sites)
-    cell = r.cell
+def draw(sites=None, x=None):
+    x = x or X
+    razor = Razor(sites or SITES)
+    cell = razor.cell
     cell.rails()
     cell.wells()
+    pad_y, low_pad_top, mid_pad_top = VIA_Y["pad"], PAD_POLY["low"][1], PAD_POLY["mid"][1] - 0.08
 
-    # master latch
-    m = latch(r, 0.26, flip=False)
-    r.via(m["c0"], "n")  # D onto track 0.51
+    # diffusion: S inverter, slave, clock pair, M inverter, master with D and shadow, WIN pair,
+    # SH pair, comparator, Q inverter
+    razor.strip("n", x["a0"], x["a1"])
+    razor.strip("n", x["c0"], x["c3"])
+    razor.strip("p", x["a0"], x["c3"])
+    for kind in ("n", "p"):
+        razor.strip(kind, x["k0"], x["k2"])
+    razor.strip("n", x["b0"], x["b1"])
+    razor.strip("n", x["d0"], x["s3"])
+    razor.strip("p", x["b0"], x["s3"])
+    for kind in ("n", "p"):
+        razor.strip(kind, x["w0"], x["w2"])
+        razor.strip(kind, x["h0"], x["h2"])
+        razor.strip(kind, x["q0"], x["q4"])
+        razor.strip(kind, x["z0"], x["z1"])
+    for name in ("gS", "gCKP", "gSB", "gCKN", "gCLK", "gCKNi", "gM", "gA0", "gA1", "gA2", "gD",
+                 "gWIND", "gSHB", "gWINB", "gWINBi", "gWIN", "gSH", "gSHBi",
+                 "gSHBB", "gSBc", "gQ", "gSHBc", "gSBq"):
+        razor.gate(x[name])
 
-    # MB inverter: M comes down to the high channel beside the latch and runs to the pad
-    drop_m = m["c3"] + 0.34
-    inv_m = inverter(r, m["c3"] + BREAK)
-    r.wire(m["c2"], drop_m, 5)
-    r.drop(drop_m, TRACK[4], TRACK[5])
-    r.via(drop_m, "high")
-    r.run(drop_m, inv_m["pad"], HIGH)
-    r.strap(inv_m["pad"], PAD_CUT[1], HIGH[0])
-    r.run(m["p1"], inv_m["o"], LOW)  # MB to the master's data gate
+    # contacts
+    razor.output(x["a0"])
+    razor.rails(x["a1"])
+    razor.contact("p", x["c0"], rail=True)
+    razor.contact("n", x["c0"])
+    razor.contact("n", x["c1"])
+    razor.contact("p", x["c2"])
+    razor.contact("n", x["c3"], rail=True)
+    razor.contact("p", x["c3"])
+    razor.output(x["k0"])
+    razor.rails(x["k1"])
+    razor.output(x["k2"])
+    razor.output(x["b0"])
+    razor.rails(x["b1"])
+    razor.contact("p", x["d0"], rail=True)
+    razor.contact("n", x["d0"])
+    razor.contact("n", x["d1"])
+    razor.contact("p", x["d2"])
+    razor.contact("n", x["d3"], rail=True)
+    razor.contact("p", x["d3"])
+    razor.contact("n", x["d4"])
+    razor.contact("p", x["d4"], rail=True)
+    razor.contact("n", x["s1"])
+    razor.contact("p", x["s2"])
+    razor.contact("n", x["s3"], rail=True)
+    razor.contact("p", x["s3"])
+    razor.output(x["w0"])
+    razor.rails(x["w1"])
+    razor.output(x["w2"])
+    razor.output(x["h0"])
+    razor.rails(x["h1"])
+    razor.output(x["h2"])
+    razor.contact("n", x["q0"], rail=True)
+    razor.contact("n", x["q4"], rail=True)
+    razor.contact("p", x["q3"], rail=True)
+    for name in ("q0", "q2", "q4"):
+        razor.contact("p", x[name])
+    razor.contact("p", x["q1"])
+    razor.contact("n", x["q2"])
+    razor.output(x["z0"])
+    razor.rails(x["z1"])
 
-    # clock buffer: CKN | CLK | rails | CKN | CKP; CLK's pin lies over the low CKN pad
-    ckn = inv_m["o"] + BREAK
-    clk_pad = ckn + 0.42
-    ckn_pad = ckn + 0.90
-    rail_c = ckn + 0.66
-    ckp = ckn + 1.24
-    r.diffusion(ckn, ckp)
-    cell.gate(clk_pad)
-    cell.gate(ckn_pad)
-    r.output(ckn)
-    r.output(ckp)
-    r.contact("n", rail_c, rail=True)
-    r.contact("p", rail_c, rail=True)
-    r.pad(clk_pad, clk_pad, "wide")
-    r.strap(clk_pad, PAD_CUT[1], HIGH[1])  # CLK's pin on the high channel
-    clk_pin = aligned(ckn + 0.34)
-    r.run(clk_pad, clk_pin, HIGH)
-    r.pad(ckn_pad, ckn_pad, "low")
-    r.run(ckn, ckn_pad, LOW)
-    r.strap(ckn_pad, LOW[0], PAD_LOW[0])
+    # SB: high lane to the slave's data gate, then along track 0.51 to the comparator and Q inverter
+    razor.via(x["a0"], "n")
+    razor.run(x["a0"], x["pSB"], HIGH)
+    razor.pad(x["pSB"], x["gSB"], "wide")
+    razor.strap(x["pSB"], mid_pad_top, HIGH[0])
+    razor.wire(x["a0"], x["pSBq"], 1)
 
-    # slave latch
-    s = latch(r, ckp + BREAK, flip=False)
+    # S: slave strap at c2 down to the low lane, met1 on track 1.87 back to the inverter's pad
+    razor.strap(x["c1"], N_LI[0], LOW[1])
+    razor.run(x["c1"], x["c2"], LOW)
+    razor.strap(x["c2"], LOW[0], P_LI[0])
+    razor.via(x["c2"], "p")
+    razor.wire(x["pS"], x["c2"], 5)
+    razor.pad(x["pS"], x["gS"], "low")
+    razor.via(x["pS"], "pad")
+    razor.drop(x["pS"], pad_y, TRACK[5])
 
-    # Q inverter
-    inv_q = inverter(r, s["c3"] + BREAK)
-    r.run(s["p1"], inv_q["o"], LOW)  # Q to the slave's data gate
+    # MB: the slave's n contact rises on met1 to track 1.53, which reaches its p contact
+    razor.strap(x["c0"], N_LI[0], LOW[1])
+    razor.via(x["c0"], "low")
+    razor.drop(x["c0"], VIA_Y["low"], TRACK[4])
+    razor.wire(x["c0"], x["vMB"], 4)
+    razor.strap(x["c3"], HIGH[0], P_LI[0])
+    razor.via(x["c3"], "high")
+    razor.via(x["vMB"], "high")
+    razor.run(x["vMB"], x["pMB"], HIGH)
 
-    # AOI22, gates SH, Q, S, SHB; the SH pad sits left of its gate to bring ERR onto a pin track
-    a0 = aligned(inv_q["o"] + BREAK, 0.975)
-    a2 = a0 + 0.975
-    a = {"a0": a0, "sh": a0 + 0.215, "sh_pad": a0 + 0.135, "a1": a0 + 0.43, "q": a0 + 0.645,
-         "q_pad": a0 + 0.635, "a2": a2, "s": a2 + 0.42, "s_pad": a2 + 0.445, "a3": a2 + 0.65,
-         "shb": a2 + 0.865, "shb_pad": a2 + 0.99, "a4": a2 + 1.08}
-    r.diffusion(a["a0"], a["a4"])
-    for gate in ("sh", "q", "s", "shb"):
-        cell.gate(a[gate])
-    r.contact("n", a["a0"], rail=True)
-    r.contact("n", a["a4"], rail=True)
-    r.contact("n", a["a2"])
-    r.contact("p", a["a1"], rail=True)
-    for name in ("a0", "a2", "a4"):
-        r.contact("p", a[name])
-        r.via(a[name], "p")
-    r.wire(a["a0"], a["a4"], 5)  # e1
-    r.contact("p", a["a3"])
-    r.strap(a["a2"], N_LI[0], HIGH[1])  # ERR
-    r.run(a["a2"], a["a3"], HIGH)
-    r.strap(a["a3"], HIGH[0], P_LI[0])
-    r.pad(a["sh_pad"], a["sh"], "wide")
-    r.pad(a["q_pad"], a["q"])
-    r.strap(a["q_pad"], LOW[0], PAD_TALL[0])
-    r.run(inv_q["o"], a["q_pad"], LOW)  # Q
-    r.pad(a["s_pad"], a["s"], "wide")
-    r.pad(a["shb_pad"], a["shb"], "wide")
+    # CKP: track 0.85 to the slave's first gate, track 1.87 on to the master
+    razor.pad(x["pCKP"], x["gCKP"], "wide")
+    razor.via(x["vCKP"], "pad")
+    razor.drop(x["vCKP"], TRACK[2], pad_y)
+    razor.wire(x["vCKP"], x["kCKP"], 2)
+    razor.run(x["k2"], x["kCKP"], LOW)
+    razor.via(x["kCKP"], "low")
+    razor.via(x["k2"], "p")
+    razor.wire(x["k2"], x["pCKPm"], 5)
 
-    # SHB inverter: SHB | SH | rails
-    o_sh = a["a4"] + BREAK
-    inv_sh = {"o": o_sh, "g": o_sh + 0.215, "r": o_sh + 0.43, "pad": o_sh + 0.42}
-    r.diffusion(inv_sh["o"], inv_sh["r"])
-    cell.gate(inv_sh["g"])
-    r.output(inv_sh["o"])
-    r.contact("n", inv_sh["r"], rail=True)
-    r.contact("p", inv_sh["r"], rail=True)
-    r.pad(inv_sh["pad"], inv_sh["g"], "wide")
-    r.run(a["shb_pad"], inv_sh["o"], PAD_CUT)  # SHB to the AOI
+    # CKN: low lane from the pair's output to both CKN pads beside it
+    razor.pad(x["pCKN"], x["gCKN"], "low")
+    razor.pad(x["pCLK"], x["gCLK"], "wide")
+    razor.pad(x["pCKNi"], x["gCKNi"], "low")
+    razor.run(x["pCKN"], x["pCKNi"], LOW)
+    razor.strap(x["pCKN"], LOW[0], PAD_POLY["low"][0])
+    razor.strap(x["pCKNi"], LOW[0], PAD_POLY["low"][0])
 
-    # shadow latch, mirrored: its DN contact is its rightmost column
-    h = latch(r, inv_sh["r"] + BREAK + LATCH_BRIDGED["c3"], flip=True, bridged=True)
-    r.run(inv_sh["o"], h["p1"], LOW)  # SHB to the shadow's data gate
-    r.via(h["c0"], "n")  # D from track 0.51
+    # CKN to the master's first gate, under the M pad on track 0.85
+    razor.via(x["pCKNi"], "pad")
+    razor.wire(x["pCKNi"], x["jCKN0"], 3)
+    razor.drop(x["jCKN0"], TRACK[2], TRACK[3])
+    razor.wire(x["jCKN0"], x["jCKN1"], 2)
+    razor.drop(x["jCKN1"], TRACK[2], TRACK[3])
+    razor.wire(x["jCKN1"], x["pA0"], 3)
+    razor.pad(x["pA0"], x["gA0"], "wide")
+    razor.via(x["pA0"], "pad")
 
-    # WINB inverter: rails | WIN | WINB; its gate and the shadow's first gate share one pad
-    pad_w = aligned(h["c0"] + 0.34)
-    rail_w = max(h["c0"] + BREAK, pad_w - 0.09)
-    inv_w = {"r": rail_w, "g": rail_w + 0.215, "o": rail_w + 0.43, "pad": pad_w}
-    r.diffusion(inv_w["r"], inv_w["o"])
-    cell.gate(inv_w["g"])
-    r.contact("n", inv_w["r"], rail=True)
-    r.contact("p", inv_w["r"], rail=True)
-    r.output(inv_w["o"])
-    cell.poly(h["g0"] - 0.075, PAD_TALL[0], inv_w["g"] + 0.075, PAD_TALL[1])
-    r.pad(pad_w, inv_w["g"])
-    win_pin = pad_w
+    # M: master strap at d2, met1 on track 1.53 back to the inverter's pad
+    razor.strap(x["d1"], N_LI[0], LOW[1])
+    razor.run(x["d1"], x["d2"], LOW)
+    razor.strap(x["d2"], LOW[0], P_LI[0])
+    razor.via(x["d2"], "pad")
+    razor.drop(x["d2"], pad_y, TRACK[4])
+    razor.wire(x["pM"], x["d2"], 4)
+    razor.pad(x["pM"], x["gM"], "low")
+    razor.via(x["pM"], "pad")
+    razor.drop(x["pM"], pad_y, TRACK[4])
 
-    # met1: D along track 0.51
-    r.wire(m["c0"], h["c0"], 1)
+    # MB to the master's data gate on the high lane
+    razor.pad(x["pMB"], x["gA1"], "wide")
+    razor.strap(x["pMB"], mid_pad_top, HIGH[0])
 
-    # CKN: buffer output to the master's first gate, the CKP inverter and the slave's last gate
-    r.via(ckn, "low")
-    r.wire(m["p0"], s["p2"], 2)
-    for x in (m["p0"], s["p2"]):
-        r.drop(x, TRACK[2], TRACK[3])
-        r.via(x, "pad")
+    # CKP down to the master's last gate
+    razor.pad(x["pCKPm"], x["gA2"], "low")
+    razor.via(x["pCKPm"], "pad")
+    razor.drop(x["pCKPm"], pad_y, TRACK[5])
 
-    # CKP: master's last gate and slave's first gate along track 1.19
-    r.via(ckp, "pad")
-    r.wire(m["p2"], s["p0"], 3)
-    r.via(m["p2"], "pad")
-    r.via(s["p0"], "pad")
+    # DB: the master's n contact on track 0.85, its p contact on the high lane, joined at d4,
+    # then up to track 1.87 for the shadow's p contact
+    razor.strap(x["d0"], N_LI[0], LOW[1])
+    razor.via(x["d0"], "low")
+    razor.strap(x["d3"], HIGH[0], P_LI[0])
+    razor.run(x["d3"], x["d4"], HIGH)
+    razor.strap(x["d4"], N_LI[0], HIGH[1])
+    razor.via(x["d4"], "low")
+    razor.wire(x["d0"], x["vDB"], 2)
+    razor.drop(x["vDB"], TRACK[2], TRACK[5])
+    razor.wire(x["vDB"], x["s3"], 5)
+    razor.via(x["s3"], "p")
 
-    # MB: from the inverter on track 1.87 to the slave's high channel
-    mb_drop = s["c0"] - 0.05
-    r.run(mb_drop, s["c0"], HIGH)
-    r.via(inv_m["o"], "p")
-    r.wire(inv_m["o"], mb_drop, 5)
-    r.drop(mb_drop, TRACK[4], TRACK[5])
-    r.via(mb_drop, "high")
+    # D
+    razor.pad(x["pD"], x["gD"], "low")
+    razor.stub(x["pD"], x["pinD"], TRACK[3])
 
-    # S: slave to its inverter's pad, then on track 1.53 to the AOI
-    s_turn = inv_q["o"] + 0.07
-    r.wire(s["c2"], s_turn, 5)
-    r.drop(inv_q["pad"], TRACK[3], TRACK[5])
-    r.via(inv_q["pad"], "pad")
-    r.drop(s_turn, TRACK[4], TRACK[5])
-    r.wire(s_turn, a["s_pad"], 4)
-    r.drop(a["s_pad"], TRACK[3], TRACK[4])
-    r.via(a["s_pad"], "pad")
+    # SH: shadow strap at s1 up to the high lane, met1 on track 1.53 to the SH pair
+    razor.strap(x["s1"], N_LI[0], HIGH[1])
+    razor.strap(x["s2"], HIGH[0], P_LI[0])
+    razor.run(x["s1"], x["vSH"], HIGH)
+    razor.via(x["vSH"], "high")
+    razor.wire(x["vSH"], x["pSH"], 4)
+    razor.pad(x["pSH"], x["gSH"], "wide")
+    razor.via(x["pSH"], "pad")
+    razor.drop(x["pSH"], pad_y, TRACK[4])
 
-    # SH: shadow to its inverter's pad, then on track 0.85 to the AOI
-    r.wire(inv_sh["pad"], h["c2"], 5)
-    r.drop(inv_sh["pad"], TRACK[2], TRACK[5])
-    r.via(inv_sh["pad"], "pad")
-    r.wire(a["sh_pad"], inv_sh["pad"], 2)
-    r.drop(a["sh_pad"], TRACK[2], TRACK[3])
-    r.via(a["sh_pad"], "pad")
+    # WIND from the WIN pair on track 1.19
+    razor.pad(x["pWIND"], x["gWIND"], "low")
+    razor.via(x["pWIND"], "pad")
+    razor.via(x["w0"], "pad")
+    razor.wire(x["pWIND"], x["w0"], 3)
 
-    # WINB to the shadow latch
-    winb_turn = h["c0"] + 0.36  # clear of D's mcon
-    r.via(inv_w["o"], "n")
-    r.wire(winb_turn, inv_w["o"], 1)
-    r.drop(winb_turn, TRACK[1], TRACK[2])
-    r.wire(h["p2"], winb_turn, 2)
-    r.drop(h["p2"], TRACK[2], TRACK[3])
-    r.via(h["p2"], "pad")
+    # SHB: low lane from the shadow's data gate, track 0.85 to the SH pair
+    razor.pad(x["pSHB"], x["gSHB"], "low")
+    razor.strap(x["pSHB"], LOW[0], PAD_POLY["low"][0])
+    razor.run(x["pSHB"], x["vSHB"], LOW)
+    razor.via(x["vSHB"], "low")
+    razor.wire(x["vSHB"], x["h0"], 2)
+    razor.via(x["h0"], "low")
+
+    # WINB: one poly bridge for both gates, its pad fed on the high lane
+    razor.bridge(x["gWINB"], x["gWINBi"])
+    razor.pad(x["pWINB"], x["gWINBi"], "wide")
+    razor.strap(x["pWINB"], mid_pad_top, HIGH[0])
+    razor.run(x["pWINB"], x["w2"], HIGH)
+
+    # WIN
+    razor.pad(x["pWIN"], x["gWIN"], "wide")
+    razor.stub(x["pWIN"], x["pinWIN"], TRACK[3])
+
+    # SHB on to the SHB inverter and, on track 1.19, to the comparator
+    razor.run(x["h0"], x["pSHBi"], HIGH)
+    razor.pad(x["pSHBi"], x["gSHBi"], "wide")
+    razor.strap(x["pSHBi"], mid_pad_top, HIGH[0])
+    razor.via(x["pSHBi"], "pad")
+    razor.wire(x["pSHBi"], x["pSHBc"], 3)
+    razor.pad(x["pSHBc"], x["gSHBc"], "wide")
+    razor.via(x["pSHBc"], "pad")
+
+    # SHBB on the high lane
+    razor.run(x["h2"], x["pSHBB"], HIGH)
+    razor.pad(x["pSHBB"], x["gSHBB"], "wide")
+    razor.strap(x["pSHBB"], mid_pad_top, HIGH[0])
+
+    # comparator: gates SHBB, SB, Q, SHB
+    #   n: VGND | SHBB | e4 | SB | ERR | Q | e3 | SHB | VGND
+    #   p: e0 | SHBB | ERR | SB | e0 | Q | VPWR | SHB | e0
+    for name in ("q0", "q2", "q4"):
+        razor.via(x[name], "p")
+    razor.wire(x["q0"], x["q4"], 5)
+
+    # ERR: p contact down to the high lane, n contact up to it through the pad row
+    razor.strap(x["q1"], HIGH[0], P_LI[0])
+    razor.run(x["q1"], x["q2"], HIGH)
+    razor.strap(x["q2"], N_LI[0], HIGH[1])
+    razor.stub(x["q1"], x["pinERR"], TRACK[4])
+
+    # SB up from track 0.51 to the comparator's low pad and the Q inverter's pad
+    razor.pad(x["pSBc"], x["gSBc"], "low")
+    razor.strap(x["pSBc"], LOW[0], PAD_POLY["low"][0])
+    razor.via(x["pSBc"], "low")
+    razor.drop(x["pSBc"], TRACK[1], VIA_Y["low"])
+    razor.pad(x["pSBq"], x["gSBq"], "low")
+    razor.via(x["pSBq"], "pad")
+    razor.drop(x["pSBq"], TRACK[1], pad_y)
+
+    # Q: low lane from the inverter to the comparator's Q pad
+    razor.pad(x["pQ"], x["gQ"], "low")
+    razor.strap(x["pQ"], LOW[0], PAD_POLY["low"][0])
+    razor.run(x["pQ"], x["z0"], LOW)
+    razor.stub(x["z0"], x["pinQ"], TRACK[4])
 
     # pins
-    cell.pin("D", 0.23, 0.51)
-    cell.pin("CLK", clk_pin, 1.53)
-    cell.pin("ERR", round(a["a2"], 4), 1.19, "output")
-    cell.pin("WIN", win_pin, 1.19)
-    q_pin = aligned(inv_q["o"])
-    r.li(inv_q["o"] - HALF, LOW[0], q_pin + HALF, TRACK[2] + HALF)
-    cell.pin("Q", q_pin, TRACK[2], "output")
+    razor.stub(x["pCLK"], x["pinCLK"], TRACK[3])
+    cell.pin("CLK", x["pinCLK"], TRACK[3])
+    cell.pin("D", x["pinD"], TRACK[3])
+    cell.pin("WIN", x["pinWIN"], TRACK[3])
+    cell.pin("Q", x["pinQ"], TRACK[4], "output")
+    cell.pin("ERR", x["pinERR"], TRACK[4], "output")
     cell.supply_ports()
     return cell
