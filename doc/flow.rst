@@ -21,7 +21,7 @@ The script's steps
    * - floorplan
      - rows of site ``axc7t``, alternately N and FS, at 25 % utilisation with an aspect ratio of 0.5 and a 4 um margin for the pins. Tracks are those of the kit's platform (``flow/tracks.tcl``), so the seven met1 tracks of a row line up with the row.
    * - taps
-     - ``flow/taps.tcl`` puts an ``axc7t__tap_1`` at both ends of every row and evenly between, no more than 28 um apart, so every cell lies within 14 um of a tap in its own row. OpenROAD's ``tapcell`` was tried first. It lays its taps in a checkerboard meant for sky130_fd_sc_hd and left whole rows of our short blocks without one.
+     - ``flow/taps.tcl`` puts an ``axc7t__tap_1`` at both ends of every row and evenly between, no more than 30 um apart, so every cell lies within 15 um of a tap in its own row. With 28 um, libtest's rows of about 29 um took a third tap in the middle, and the 19.3 um Razor flop then fitted between no two of them. OpenROAD's ``tapcell`` was tried first. It lays its taps in a checkerboard meant for sky130_fd_sc_hd and left whole rows of our short blocks without one.
    * - power
      - ``flow/pdn.tcl`` joins VPWR and VPB to net VPWR, and VGND and VNB to VGND, lays met1 rails 0.48 um wide over the cells' rails, and met4 stripes 1.6 um wide that reach the die's edge and carry the block's supply pins. Vias join the rails to the stripes.
    * - placement

@@ -30,7 +30,7 @@ set ::stripe_offset [expr {min(4.0, $core_width / 4.0)}]
 
 # taps
 source $::env(FLOW)/taps.tcl
-insert_taps $tap 28.0
+insert_taps $tap 30.0
 
 # power
 source $::env(FLOW)/pdn.tcl
