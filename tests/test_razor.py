@@ -348,10 +348,16 @@ def ideal_points(figures):
     return points
 
 
-def xor2_points(figures):
+def xor2_second(entry, figures, folder):
+    """A probe at t_cap finds how far D's crossing lies from where the driver's delay puts it
+    near the edge; the sweep around t_cap is then placed by that."""
+    delays = {edge: one(figures, f"driver_delay_{edge}") * 1e-12 for edge in ("rise", "fall")}
     t_cap = one(figures, "t_cap_rise") * 1e-12
-    points = [("rise", t_cap + step * 1e-12, f"cap_rise_{index}") for index, step in enumerate(range(-3, 4))]
-    return points + [("rise", -450e-12, "dip_rise")]
+    probe = run(second_bench(entry, [("rise", t_cap, "probe")], driver="xor2", delays=delays), folder / "probe")
+    aim = 2 * t_cap - one(probe, "probe_arrival")
+    points = [("rise", aim + step * 1e-12, f"cap_rise_{index}") for index, step in enumerate(range(-3, 4))]
+    points.append(("rise", -450e-12, "dip_rise"))
+    return run(second_bench(entry, points, driver="xor2", delays=delays), folder / "sweep")
 
 
 def floor_bench(entry, supply):
@@ -416,12 +422,9 @@ def toggle_bench(entry):
 def seconds(benches, tmp_path_factory):
     entry = corner()
     folder = tmp_path_factory.mktemp("seconds")
-    xor2 = benches["xor2"]
-    delays = {edge: one(xor2, f"driver_delay_{edge}") * 1e-12 for edge in ("rise", "fall")}
-    floor = one(xor2, "flagging_floor_v")
+    floor = one(benches["xor2"], "flagging_floor_v")
     decks = {
         "ideal": second_bench(entry, ideal_points(benches["ideal"])),
-        "xor2": second_bench(entry, xor2_points(xor2), driver="xor2", delays=delays),
         "toggle": toggle_bench(entry),
     }
     if floor < 0:
@@ -431,6 +434,7 @@ def seconds(benches, tmp_path_factory):
         decks["below"] = floor_bench(entry, floor - 0.01)
     with ThreadPoolExecutor(2) as pool:
         futures = {name: pool.submit(run, deck, folder / name) for name, deck in decks.items()}
+        futures["xor2"] = pool.submit(xor2_second, entry, benches["xor2"], folder / "xor2")
         return {name: future.result() for name, future in futures.items()}
 
 
