@@ -24,7 +24,7 @@ Findings
      - high
      - Four Razor constraint tables of 25 points with about 12 bisection runs a point make 1,200 transient runs. At 0.9 s a run that is about 18 minutes a corner, or 36 to 72 minutes on 2 cores, against 12 minutes for the whole library.
      - Constraint tables are 3 by 3, bisection stops at 2 ps and starts from the neighbouring point, and every constraint table is its own ngspice process. The first characteriser run measures the cost and sets the budget.
-     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 17 minutes on 2 cores at three corners, against 12, so a lever has to be taken before the library is complete). The eight cells of steps 1 and 3 took 532 s on 2 cores in CI, as that budget assumed. The Razor flop's constraint tables come with its characterisation in the second half of step 4. Its razor bench, which searches t_cap and the window on both D edges in one ngspice process a corner, runs 247 to 281 transients a corner (*The axc7t library*, Razor bench).
+     - Partly covered. The cost of the characteriser is measured by ``make lib``, which prints each process's model load and seconds a transient, and *Characterisation* restates the budget of the whole library from those figures (about 17 minutes on 2 cores at three corners, against 12, so a lever has to be taken before the library is complete). The eight cells of steps 1 and 3 took 532 s on 2 cores in CI, as that budget assumed. The Razor flop's constraint tables come with its characterisation in the second half of step 4. Its razor bench searches t_cap and the window on both D edges in one ngspice process for each driver and corner, 48 trials a corner for the ideal ramp and for xnor2_1 and 184 to 259 for xor2_1 (*The axc7t library*, Razor flop).
    * - DR3
      - high
      - The period rule left out the ERR path. With stand-in delays at ss the shadow latch catches a late S[7], but latch D-to-Q, XOR, NOR3 and NAND3 take about 1.7 ns, so ERR rises after the next edge (T about 1.70 ns) and is sampled low, which is a silent error.
@@ -39,7 +39,7 @@ Findings
      - medium
      - The first step held 13 cells, the whole characteriser and CI, and could not pass ``signoff run`` without the routed block planned for step 3, although the requirements put the routed block first. It amounted to about 6 to 10 issues of work.
      - The order of work is split into steps of about three hours: template and first cells, characteriser, ``libtest`` routed with the remaining central cells, Razor flop, support cells, and the macro. ``libtest`` is routed as soon as row cells exist.
-     - The order of work is being followed. Steps 1 to 3 have landed: the row template and the first cells, their characterisation at tt, ss and ff, and ``libtest`` routed by OpenROAD on the axc7t site with the five remaining central cells. ``signoff run signoff/axc7t.toml`` passes every check, routed included, for the eleven cells (*Placement and routing*). Of step 4, ``axc7t__razor_1`` is drawn, passes the drawn checks and routed, and passes its razor bench at tt, ss and ff. Its Liberty, Verilog model and the logic, liberty and arcs items are open rows of ``signoff/pending`` until its characterisation lands.
+     - The order of work is being followed. Steps 1 to 3 have landed: the row template and the first cells, their characterisation at tt, ss and ff, and ``libtest`` routed by OpenROAD on the axc7t site with the five remaining central cells. ``signoff run signoff/axc7t.toml`` passes every check, routed included, for the eleven cells (*Placement and routing*). Of step 4, ``axc7t__razor_1`` was redrawn with D buffered (46 transistors, 42 sites) after the review of DR18 to DR21. It passes the drawn checks and routed, and its razor bench for three drivers at tt, ss and ff, except its shadow setup and its width, which are open rows of ``signoff/pending``. Its Liberty, Verilog model and the logic, liberty and arcs items are open rows too until its characterisation lands.
    * - DR6
      - high
      - The vectors row was bound at the specified period at every corner, but ss is late by design (about 1.4 T). After 254 + 0 + 0, the add 255 + 0 + 1 leaves S[7] and CO stale and flagged, so the row fails at ss on every run and the faults have no passing item to break.
@@ -167,7 +167,7 @@ After the first cells were simulated beside the kit's, a move of every pfet to p
 Review of the drawn Razor flop by simulation
 --------------------------------------------
 
-The Razor flop of step 4 (38 transistors, D feeding both transmission gates directly) was simulated on its extracted netlist by one reviewer, with the library's own sum cells driving D in place of the razor bench's ideal 50 ps ramp. The reviewer first reproduced the bench's figures (t_cap 43 / -17 ps at tt). The flop was redesigned to answer the four findings below, and the razor bench now drives D from the sum cells and WIN at its buffer's slew. The figures in the last column are from ``signoff run signoff/axc7t.toml`` on the commit that closed these findings (XXRUN), as *The axc7t library* (Razor bench) tables them.
+The Razor flop of step 4 (38 transistors, D feeding both transmission gates directly) was simulated on its extracted netlist by one reviewer, with the library's own sum cells driving D in place of the razor bench's ideal 50 ps ramp. The reviewer first reproduced the bench's figures (t_cap 43 / -17 ps at tt). The flop was redesigned to answer the four findings below, and the razor bench now drives D from the sum cells and WIN at its buffer's slew. The figures in the last column are from ``signoff run signoff/axc7t.toml`` on the commit that closed these findings, as *The axc7t library* (Razor flop) tables them.
 
 .. list-table::
    :header-rows: 1
@@ -181,23 +181,23 @@ The Razor flop of step 4 (38 transistors, D feeding both transmission gates dire
    * - DR18
      - high
      - At ss with W = 450 ps and D rising from the extracted ``axc7t__xor2_1`` 224 ps after the edge, Q and ERR both ended at 0 V. Every rising arrival from 224 to 350 ps was silent, inside the window that the plan read as (71, 350) ps. D fed both transmission gates and loaded its driver with 11 to 13 fF, so xor2_1 rose in 568 ps at tt, and t_cap moved from 35 to -138 ps.
-     - D is buffered inside the cell by an inverter whose output DB feeds both transmission gates, and Q comes from an output inverter so that Q still equals D. The D pin is 1.3 to XX fF in every CLK and WIN state. The razor bench drives D from xor2_1 and xnor2_1 as well as the ideal ramp.
-     - Rows ``razor_quiet_*``, ``razor_flag_*``, ``razor_silent`` and ``razor_searches`` for each of the three drivers at tt, ss and ff, ``razor_d_pin`` (at most 2.5 fF), and ``razor_late_rise``, which holds DR18's case: at ss, every rising arrival from xor2_1 after t_cap and up to W - 100 ps must be flagged. That row is open in ``signoff/pending``, because the buffer lengthens the shadow's setup (DR23): XX arrivals of the sweep from XX ps to 350 ps end unflagged, all past the window's measured end, and none of them inside it.
+     - D is buffered inside the cell by an inverter whose output DB feeds both transmission gates, and Q comes from an output inverter so that Q still equals D. The D pin is 1.74 to 1.84 fF in every CLK and WIN state. The razor bench drives D from xor2_1 and xnor2_1 as well as the ideal ramp.
+     - Rows ``razor_quiet_*``, ``razor_flag_*``, ``razor_silent`` and ``razor_searches`` for each of the three drivers at tt, ss and ff, ``razor_d_pin`` (at most 2.5 fF), and ``razor_late_rise``, which holds DR18's case: at ss, every rising arrival from xor2_1 after t_cap and up to W - 100 ps must be flagged. It holds: with the 46-transistor flop no rising arrival from t_cap (-169 ps) to 350 ps ends unflagged at ss, and no driver has a silent error at any corner.
    * - DR19
      - medium
      - The shadow node, holding the opposite value, shared its charge onto D when WIN opened. A settled D dipped from 1.80 to 1.10 V 68 ps after the edge, and a D mid-slew at the edge was captured wrong and flagged.
      - The same input buffer isolates D from both latches.
-     - The razor bench prints D's dip with xor2_1 driving (``d_dip_rise_mv``, ``d_dip_fall_mv``): XX mV at most at any corner. ``tests/test_razor.py`` holds the tt figure to a second bench.
+     - The razor bench prints D's dip with xor2_1 driving (``d_dip_rise_mv``, ``d_dip_fall_mv``): 7.0 mV at most at any corner, against 0.7 V at a4104e5. ``tests/test_razor.py`` holds the tt figure to a second bench.
    * - DR20
      - medium
      - With WIN ramping in 250 ps, the keeper's pull-up, enabled by WIN itself, turned on while the pass nfet still conducted and fought a falling D. The falling window end moved from 275 to 230 ps, a shadow setup of 110 ps against the 100 ps planned.
-     - The keeper is enabled by two further phases of the cell's own, WIND and WINDB (two and three inverters after WIN), so it turns on only after both pass devices are off. The bench drives CLK and WIN with the slew of their planned buffer (150, 200 and 120 ps from 10 to 90 % at tt, ss and ff).
-     - The razor bench at every corner, for each driver. Its window-end figures are taken with that slew.
+     - The shadow latch runs on the cell's own sharp phases WINB and WIND, and the slow WIN pin drives only the WINB inverter. Each half of the keeper turns on with the edge that turns its partner pass device off: the pull-down with WINB, which turns the pass pfet off, the pull-up with WIND, which turns the pass nfet off. A stricter form, with the pass nfet on WIN and the keeper a further stage later, was drawn and measured slower (shadow setup 187, 359 and 121 ps against 119, 275 and 80 ps on the same extraction, *The axc7t library*, Razor flop), because SH floated between the pass nfet's early close on WIN's slow ramp and the keeper's late turn-on. The bench drives CLK and WIN with the slew of their planned buffer (150, 200 and 120 ps from 10 to 90 % at tt, ss and ff).
+     - The razor bench at every corner, for each driver, with that slew. On the schematic at tt with an ideal D, WIN ramping in 250 ps moves the falling window's end from 277 to 296 ps against a 50 ps ramp: later, because WINB and WIND switch later, where at a4104e5 it moved 45 ps earlier (one ``signoff sim --schematic`` run of each slew, not committed).
    * - DR21
      - medium
      - At ss, a rise 10, 1, 0.1 and 0.01 ps inside the window's end brought ERR to half supply 286, 449, 645 and 805 ps after WIN closed, about 70 ps an e-fold, while T4 took a nominal shadow D-to-Q.
      - T4 in *Adder macro timing* takes ERR's settling for an arrival 0.1 ps inside the window's end, and states the residual risk for arrivals closer than that.
-     - The razor bench's xor2_1 run bisects each edge's window end to 0.01 ps and prints ERR's settling for arrivals 10, 1 and 0.1 ps inside it (``err_settle_*``), at every corner. ``tests/test_razor.py`` holds the 10 ps figure at tt to a second bench.
+     - The razor bench's xor2_1 run bisects each edge's window end to 0.01 ps and prints ERR's settling for arrivals 10, 1 and 0.1 ps inside it (``err_settle_*``), at every corner. ``tests/test_razor.py`` holds the ideal driver's 10 ps figure at tt to a second bench.
 
 Review of the third turn's changes
 ----------------------------------
@@ -222,7 +222,7 @@ A reviewer read the plan of the third turn and the work orders drawn from it, an
      - high
      - A buffer on D adds about 85 ps at tt and 120 ps at ss before both gates, so the shadow's setup, measured at the pin, grows past the razor_window row's 100 ps, and t_cap moves earlier by as much, which T1 and T2 must carry. A DR18 row fixed at 224 ps would then measure the buffer, not the fault.
      - The razor_window row keeps its bound of 100 ps, and its miss is a row of ``signoff/pending`` with the measured figure. The DR18 row flags every arrival from t_cap to W - 100 ps with xor2_1 driving, and *Adder macro timing* takes the measured t_cap and t_su,shadow.
-     - ``razor_window`` and ``razor_late_rise`` are open rows of ``signoff/pending`` with their figures (t_su,shadow XX ps at tt and XX ps at ss, with xor2_1 driving). *Adder macro timing* (Razor flop figures) carries the measured t_cap and t_su,shadow into T1 and T2.
+     - ``razor_window`` is an open row of ``signoff/pending`` with their figures (t_su,shadow 127.8 ps at tt and 197.1 ps at ss, the worst driver). *Adder macro timing* (Razor flop figures) carries the measured t_cap and t_su,shadow into T1 and T2.
    * - DR24
      - medium
      - T4's arrival 0.1 ps inside the window's end sat on the bench's 1 ps grid, so the point lay 0.1 to 1.1 ps inside, where ERR at ss settles anywhere from about 440 to 645 ps, and T4 could pass on paper with ERR 200 ps late.
@@ -232,7 +232,7 @@ A reviewer read the plan of the third turn and the work orders drawn from it, an
      - medium
      - The CI minutes did not add up: three drivers triple the razor deck, ``signoff`` runs a fault's row at every corner, and the macro's benches and faults come to 12 to 50 minutes on 2 cores against 25.
      - The full razor sweep runs with the slowest driver only, fault rows run at tt alone, both launch limits run only where an inequality uses them, and the macro's CI line is set from the cycle count times the measured cost of a cycle.
-     - Partly covered. The razor bench sweeps with xor2_1 alone and bisects for the other drivers, and the planted comparator fault is bound to ``razor_fault_flag``, a short run at tt (XXs in the CI run of XXRUN). The macro's share comes with step 6.
+     - Partly covered. The razor bench sweeps with xor2_1 alone and bisects for the other drivers, and the planted comparator fault is bound to ``razor_fault_flag``, a short run at tt. The macro's share comes with step 6.
    * - DR26
      - medium
      - Icarus ignores ``specify`` without ``-gspecify``, so WIN's pulse is 0 ns wide and "ERR low throughout" proves nothing. With it, an unpadded netlist whose inputs switch at the clock edge reaches S[0] inside the window, and ERR rises on every changed S[0].

@@ -54,7 +54,11 @@ Every time below runs from a rising edge of CLK. Launch times are taken at the m
    * - critical path, earliest arrival
      - Longest and shortest delay from A, B or CI to the D pin of a Razor flop.
    * - t_cap
-     - Latest arrival of D that the main flop still captures, found by bisection on the extracted flop.
+     - Latest arrival of D that the main flop still captures, found by bisection on the extracted flop with D driven by the sum cells that drive it here, and CLK and WIN ramping at their buffers' slew. An arrival is the time at which D crosses half supply.
+   * - window's end
+     - Latest arrival that still ends flagged, on the same bench.
+   * - t_su,shadow, t_hold,shadow
+     - The shadow latch's setup, W less the window's end, and its hold, the time after W until which new data can still reach it.
    * - W
      - Width of the pulse on WIN, during which the shadow latches are transparent. WINN = NAND(CLK, CLK delayed and inverted by a chain of ``axc7t__dly_1``) is buffered onto WIN, so the delay chain alone sets W and it tracks the corner.
    * - detection window
@@ -70,6 +74,44 @@ The sign of t_cap
 t_cap is an arrival time, not a duration. A main flop with 60 ps of setup captures data that arrives at least 60 ps before the edge, so t_cap = -60 ps. Data launched at the previous edge reaches D at t_launch + path - T, which must be no later than t_cap, and that gives t_launch + path - t_cap <= T. With a 1000 ps tt path and, for the example, t_launch = 0, the period must be at least 1060 ps. Adding t_cap instead of subtracting it would accept T = 940 ps, at which the slowest tt add reaches D 60 ps after the edge, 120 ps past its deadline, and is flagged at the nominal corner.
 
 The detection window uses the same convention. With t_cap = -60 ps, W = 450 ps and t_su,shadow = 100 ps it runs from 60 ps before the edge to 350 ps after it.
+
+Razor flop figures
+------------------
+
+The figures that T1, T2 and T4 take from the flop come from its razor bench (*The axc7t library*, Razor bench), on the run of ``signoff run signoff/axc7t.toml`` that the library's tables name. Each is the worst of the three drivers (the ideal ramp, ``axc7t__xor2_1`` and ``axc7t__xnor2_1``) and of both D edges, and W is the width that this note planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure (ps)
+     - tt
+     - ss
+     - ff
+   * - W
+     - 340
+     - 450
+     - 270
+   * - t_cap, the earliest
+     - -96.5
+     - -170.1
+     - -61.8
+   * - window's end, the earliest
+     - 212.2
+     - 252.9
+     - 183.5
+   * - t_su,shadow
+     - 127.8
+     - 197.1
+     - 86.5
+   * - ERR's settling after WIN's close, 0.1 ps inside the end, xor2_1
+     - 617
+     - 701
+     - 399
+
+The plan took t_su,shadow = 100 ps. The input buffer that DR18 asked for sits before both latches, so the measured setup is 28 ps over it at tt and 97 ps over it at ss (DR23), and the row that bounds it stays open. T1 and T2 take the measured figures. For example at tt T1 reads t_launch,max + critical path + 96.5 ps <= T, and T2 t_launch,max + critical path + 127.8 ps <= T + W. W may be widened to keep T2, and the setup does not change with it, since it is measured from WIN's falling edge. t_hold,shadow is not measured yet. It comes with the flop's constraint tables (the latch group's hold against WIN's fall), and T3's padding waits for it.
+
+ERR is not gated by CLK or WIN. It is evaluated all the time, so it rises briefly while Q switches inside the window in every cycle in which a flop's data changes, and it holds the result from the window's close to the next window. T4 therefore stays a bound on the period. Its flop term is ERR's settling after WIN's close for an arrival 0.1 ps inside the window's end, found after bisecting the end to 0.01 ps (DR21, DR24). It includes the shadow latch's resolution and the comparator. Closer to the end the latch resolves more slowly, by about 115 ps for each factor of ten at tt and 65 ps at ff (time constants of about 50 and 28 ps), so an arrival 0.01 ps inside the end needs roughly another 115 ps at tt. That residual risk, data that arrive within less than 0.1 ps of the window's end and leave ERR unsettled at the next edge, is what T4 leaves, and we claim no more. At ss the bench's 1.5 ns period cuts the measurement short: there ERR's settling at 0.1 ps inside the end (701 ps) is where ERR stops reaching 90 % of VDD before the bench's next edge, so the ss window's end also depends on the period, and T4 at ss has to be checked again at the period chosen for ss.
 
 Inequalities
 ------------
@@ -97,7 +139,7 @@ T and W must satisfy the following at every covered condition unless the table s
      - all
      - the next cycle's data enters the open shadow latch, giving false flags or a stale shadow
    * - T4
-     - W + shadow D-to-Q + comparator + OR tree + the integrator's setup (sky130_fd_sc_hd__dfxtp_1 at that condition) <= T
+     - W + ERR's settling for an arrival 0.1 ps inside the window's end + OR tree + the integrator's setup (sky130_fd_sc_hd__dfxtp_1 at that condition) <= T
      - all
      - ERR not settled at the next edge, which is a silent error
    * - T5
