@@ -197,7 +197,7 @@ The Razor flop of step 4 (38 transistors, D feeding both transmission gates dire
      - medium
      - At ss, a rise 10, 1, 0.1 and 0.01 ps inside the window's end brought ERR to half supply 286, 449, 645 and 805 ps after WIN closed, about 70 ps an e-fold, while T4 took a nominal shadow D-to-Q.
      - T4 in *Adder macro timing* takes ERR's settling for an arrival 0.1 ps inside the window's end, and states the residual risk for arrivals closer than that.
-     - The razor bench's xor2_1 run bisects each edge's window end to 0.01 ps and prints ERR's settling for arrivals 10, 1 and 0.1 ps inside it (``err_settle_*``), at every corner. ``tests/test_razor.py`` holds the ideal driver's 10 ps figure at tt to a second bench.
+     - The razor bench's xor2_1 run bisects each edge's window end to 0.01 ps and prints ERR's settling for arrivals 10, 1 and 0.1 ps inside it (``err_settle_*``), at every corner. ``tests/test_razor.py`` holds the ideal driver's 10 ps figures at tt, ERR's settling and the shadow's resolution, to a second bench.
 
 Review of the third turn's changes
 ----------------------------------

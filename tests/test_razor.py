@@ -313,7 +313,9 @@ def second_bench(entry, points, driver="ideal", delays=None):
                   f"let arrived = cross - {EDGE2}", f'echo "{label}_arrival = $&arrived"']
         if label.startswith("settle"):
             lines += [f"meas tran rises when v(err)={vdd / 2} rise=last", f"let settle = rises - {close}",
-                      f'echo "{label}_after_close = $&settle"']
+                      f'echo "{label}_after_close = $&settle"',
+                      f"meas tran resolves when v(xdut.shb)={vdd / 2} cross=last", f"let shadow = resolves - {close}",
+                      f'echo "{label}_shadow = $&shadow"']
         if label.startswith("dip"):
             lines += [f"meas tran lowest min v(d) from={EDGE2} to={close}", f"let dip = {vdd} - lowest",
                       f'echo "{label}_mv = $&dip"']
@@ -452,6 +454,8 @@ def test_t_cap_window_end_and_settling_hold_at_a_finer_time_step(benches, second
         assert abs(last - one(figures, f"window_end_{edge}") * 1e-12) <= 1.5e-12, f"end {edge}: {results}"
     settle = one(second, "settle_rise_after_close") * 1e12
     assert settle == pytest.approx(one(figures, "err_settle_rise_10ps"), rel=0.1, abs=10)
+    shadow = one(second, "settle_rise_shadow") * 1e12
+    assert shadow == pytest.approx(one(figures, "shadow_settle_rise_10ps"), rel=0.1, abs=10)
 
 
 def test_xor2_driven_t_cap_and_d_dip_hold_in_a_second_bench(benches, seconds):
