@@ -110,9 +110,6 @@ class Razor:
         else:
             self.strap(x, *poly)
 
-    def bridge(self, left, right):
-        self.cell.poly(left - GATE_HALF, PAD_POLY["mid"][0], right + GATE_HALF, PAD_POLY["mid"][1])
-
     # met1
     def via(self, x, row):
         self.cell.mcon(x, VIA_Y[row])
@@ -302,7 +299,7 @@ def draw(sites=None, x=None):
     razor.via(x["h0"], "low")
 
     # WINB: one poly bridge for both gates, its pad fed on the high lane
-    razor.bridge(x["gWINB"], x["gWINBi"])
+    cell.bridge(x["gWINB"], x["gWINBi"])
     razor.pad(x["pWINB"], x["gWINBi"], "wide")
     razor.strap(x["pWINB"], mid_pad_top, HIGH[0])
     razor.run(x["pWINB"], x["w2"], HIGH)
