@@ -49,7 +49,9 @@ Tables are 5 slews by 5 loads.
    * - slew thresholds
      - 20 % and 80 % of VDD
 
-The loads run from one gate input (1.7 to 3.4 fF in our cells) to 24 fF, which is more than a fan-out of five with its wire. Five is the largest fan-out in the plan of the Brent–Kung adder. The input is a straight ramp from rail to rail over the table slew divided by 0.6, which is the driver that ``signoff``'s arcs check assumes by default. In one transient the input rises and then falls, so one run gives a point of both the rise and the fall tables. Each edge has a window long enough for a 40 kOhm pull-up to charge the load plus 4 fF through five time constants. The measurement refuses a window whose output is not within 2 % of its rail at both ends, so a weak cell stops ``make lib`` rather than giving a short delay. The time step is the ramp time divided by 50, kept between 1 and 5 ps.
+The loads run from one gate input (1.7 to 5.5 fF in our cells) to 24 fF, which is more than a fan-out of five with its wire. Five is the largest fan-out in the plan of the Brent–Kung adder. The input is a straight ramp from rail to rail over the table slew divided by 0.6, which is the driver that ``signoff``'s arcs check assumes by default. In one transient the input rises and then falls, so one run gives a point of both the rise and the fall tables. Each edge has a window long enough for a 40 kOhm pull-up to charge the load plus 4 fF through five time constants. The measurement refuses a window whose output is not within 2 % of its rail at both ends, so a weak cell stops ``make lib`` rather than giving a short delay. The time step is the ramp time divided by 50, kept between 1 and 5 ps.
+
+An output that is not being timed carries 1e-18 F, so every table describes the cell with its other outputs unloaded. The tables hold for any load on the other outputs as long as no gate inside the cell reads an output pin. That is true of the three cells with two outputs and logic (``axc7t__pg_1``, ``axc7t__black_aoi_1`` and ``axc7t__black_oai_1``), where each output comes from a gate of its own. ``tests/test_pg_loads.py`` holds ``axc7t__pg_1``'s PN and GN arcs to the committed tables at tt, ss and ff with the other output on the GNL input of an extracted ``axc7t__black_oai_1`` and on the same load as the output being timed, at input slews of 10, 80 and 500 ps and loads of 6 and 24 fF. The comparator of ``axc7t__razor_1`` reads the flop's Q pin, so its ERR arcs will depend on Q's load once the flop is characterised.
 
 Measurements
 ------------

@@ -238,3 +238,21 @@ A reviewer read the plan of the third turn and the work orders drawn from it, an
      - Icarus ignores ``specify`` without ``-gspecify``, so WIN's pulse is 0 ns wide and "ERR low throughout" proves nothing. With it, an unpadded netlist whose inputs switch at the clock edge reaches S[0] inside the window, and ERR rises on every changed S[0].
      - The gate-level run uses ``-gspecify``, switches inputs at CLK's falling edge, and leaves the window's timing to the quiet bench.
      - Not covered yet. Step 6, the gate-level run.
+
+Findings in built cells
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - ``axc7t__pg_1``'s OAI21 read the GN pin, so PN slowed with GN's load (2.2 times its table at tt with both at 24 fF).
+     - The OAI21 reads a NAND2 of its own.
+     - ``tests/test_pg_loads.py`` and the fault ``pg_oai_reads_gn``.

@@ -187,10 +187,10 @@ module axc7t__pg_1 (
     assign GN = ~(A & B);
     assign PN = ~(A ^ B);
     specify
-        (A => GN) = (0.117, 0.116);
-        (B => GN) = (0.122, 0.115);
-        (A => PN) = (0.194, 0.159);
-        (B => PN) = (0.204, 0.165);
+        (A => GN) = (0.105, 0.098);
+        (B => GN) = (0.099, 0.098);
+        (A => PN) = (0.193, 0.164);
+        (B => PN) = (0.205, 0.154);
     endspecify
 endmodule
 `endcelldefine

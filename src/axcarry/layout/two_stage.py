@@ -1,4 +1,4 @@
-"""NAND2 into OAI21, or NOR2 into AOI21, in 8 sites: axc7t__pg_1 and the sum cells."""
+"""NAND2 into OAI21, or NOR2 into AOI21, in 8 sites: the sum cells."""
 
 from axcarry.layout.cell import Cell
 
@@ -29,8 +29,8 @@ def gap(lower, upper):
     return min(lower[1], upper[1]), max(lower[0], upper[0])
 
 
-def draw(name, broken, output, inner=None):
-    """The cell with output pin `output`; `inner` names the first gate's output as a pin too."""
+def draw(name, broken, output):
+    """A sum cell whose strip breaks in band `broken`, with output pin `output`."""
     far = "p" if broken == "n" else "n"
     cell = Cell(name, sites=8)
     cell.rails()
@@ -88,8 +88,6 @@ def draw(name, broken, output, inner=None):
 
     cell.pin("A", 0.69, 1.19)
     cell.pin("B", 1.15, 1.19)
-    if inner:
-        cell.pin(inner, 0.23, 0.85, "output")
     cell.pin(output, 2.99, 1.19, "output")
     cell.supply_ports()
     return cell
