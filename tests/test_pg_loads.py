@@ -18,12 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "axc7t__pg_1"
 ELEMENT = "axc7t__black_oai_1"
 CONFIG = ROOT / "signoff" / "axc7t.toml"
-PENDING = ROOT / "signoff" / "pending"
-MISS = "tests:pg_1_other_output_loaded"
 
 SLEWS = (0, 2, 4)  # table indices: 10, 80, 500 ps
 LOADS = (2, 4)  # 6 and 24 fF
-RELATIVE, ABSOLUTE = 0.05, 2e-12  # the tolerance that issue 1 sets for Liberty
+RELATIVE, ABSOLUTE = 0.05, 2e-12  # a table against a fresh simulation
 
 # (input, side input, side level): PN's four arcs
 ARCS = (("A", "B", 1), ("A", "B", 0), ("B", "A", 1), ("B", "A", 0))
@@ -40,17 +38,10 @@ class LibertyError(ValueError):
 
 @dataclass(frozen=True)
 class Case:
-    name: str
     pin: str
     side: str
     level: int
-    slew_index: int
-    load_index: int
-    ramp: float
-    first: float
-    second: float
-    stop: float
-    step: float
+    run: bench.Transient
 
 
 def cases():
@@ -63,34 +54,31 @@ def cases():
                 settle = bench.settle_time(ramp, load)
                 second = bench.femtoseconds(bench.START + ramp + settle)
                 stop = bench.femtoseconds(second + ramp + settle)
-                step = bench.time_step(ramp, load)
-                found.append(Case(f"{pin.lower()}{level}_slew{slew_index}_load{load_index}", pin, side, level,
-                                  slew_index, load_index, ramp, bench.START, second, stop, step))
+                run = bench.Transient(f"{pin.lower()}{level}_slew{slew_index}_load{load_index}", None, 0,
+                                      {side: level}, slew_index, load_index, ramp, bench.START, second, stop,
+                                      bench.time_step(ramp, load))
+                found.append(Case(pin, side, level, run))
     return found
 
 
 # Liberty
-def cell_group(text, cell):
-    start = text.find(f'cell ("{cell}")')
+def group(text, head, following, what):
+    start = text.find(head)
     if start < 0:
-        raise LibertyError(f"no cell {cell}")
-    end = text.find("\n  cell (", start + 1)
+        raise LibertyError(f"no {what}")
+    end = text.find(following, start + 1)
     return text[start:] if end < 0 else text[start:end]
 
 
-def pin_group(group, pin):
-    start = group.find(f'pin ("{pin}")')
-    if start < 0:
-        raise LibertyError(f"no pin {pin}")
-    end = group.find("\n    pin (", start + 1)
-    return group[start:] if end < 0 else group[start:end]
+def pin_group(text, cell, pin):
+    cell_text = group(text, f'cell ("{cell}")', "\n  cell (", f"cell {cell}")
+    return group(cell_text, f'pin ("{pin}")', "\n    pin (", f"pin {pin}")
 
 
 def timing_table(text, cell, output, related, when, kind):
     """Index 1, index 2 and values (s) of one table of an arc, named by its related pin and `when`."""
-    group = pin_group(cell_group(text, cell), output)
     found = []
-    for block in group.split("timing () {")[1:]:
+    for block in pin_group(text, cell, output).split("timing () {")[1:]:
         block = block.split("internal_power ()")[0]
         if f'related_pin : "{related}";' not in block:
             continue
@@ -125,10 +113,10 @@ def misses(figures, text, cell=CELL):
     """Each simulated figure that the committed tables miss, as a line of text."""
     lines = []
     for copy, output, related, when, kind, case, value in figures:
-        expected = timing_table(text, cell, output, related, when, kind)[case.slew_index][case.load_index]
+        expected = timing_table(text, cell, output, related, when, kind)[case.run.slew_index][case.run.load_index]
         if not within(value, expected):
             lines.append(f"{copy}: {related} to {output} when {when}, {kind} at "
-                         f"{bench.SLEWS_NS[case.slew_index] * 1e3:g} ps and {bench.LOADS_PF[case.load_index] * 1e3:g} fF: "
+                         f"{case.run.slew * 1e3:g} ps and {case.run.load * 1e3:g} fF: "
                          f"{value * 1e12:.1f} ps against {expected * 1e12:.1f} ps")
     return lines
 
@@ -165,16 +153,14 @@ def deck(corner):
     probes = " ".join(["v(a)", "v(b)"] + [f"v({kind}_{copy})" for copy in COPIES for kind in ("gn", "pn")])
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     for case in cases():
-        timing = bench.Transient(case.name, None, 0, {}, case.slew_index, case.load_index, case.ramp,
-                                 case.first, case.second, case.stop, case.step)
-        side = case.level * vdd
-        control += [f"alter @v{case.pin.lower()}[pulse] = [ {bench.pulse(0, vdd, timing)} ]",
+        run, side = case.run, case.level * vdd
+        control += [f"alter @v{case.pin.lower()}[pulse] = [ {bench.pulse(0, vdd, run)} ]",
                     f"alter @v{case.side.lower()}[pulse] = [ {bench.pulse(side, side)} ]"]
-        capacitance = bench.LOADS_PF[case.load_index] * 1e-12
+        capacitance = run.load * 1e-12
         control += [f"alter cpn_{copy} = {capacitance:.9g}" for copy in COPIES]
         control += [f"alter cgn_equal = {capacitance:.9g}",
-                    f"tran {case.step:.9g} {case.stop:.9g} 0 {case.step:.9g}",
-                    f"wrdata {case.name}.txt {probes}"]
+                    f"tran {run.step:.9g} {run.stop:.9g} 0 {run.step:.9g}",
+                    f"wrdata {run.name}.txt {probes}"]
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -197,11 +183,12 @@ def measure(folder, corner):
     vdd = corner.vdd
     figures = []
     for case in cases():
-        path = folder / f"{case.name}.txt"
+        run = case.run
+        path = folder / f"{run.name}.txt"
         table = read_table(path)
         time = column(table, "time", path)
-        if time[-1] < case.stop - 1e-15:
-            raise MeasureError(f"{path}: the run ends at {time[-1]:.4g} s, before {case.stop:.4g} s")
+        if time[-1] < run.stop - 1e-15:
+            raise MeasureError(f"{path}: the run ends at {time[-1]:.4g} s, before {run.stop:.4g} s")
         vin = column(table, f"v({case.pin.lower()})", path)
         when = case.side if case.level else f"!{case.side}"
         for copy in COPIES:
@@ -210,7 +197,7 @@ def measure(folder, corner):
                 outputs.append(("GN", False, None))
             for output, positive, condition in outputs:
                 vout = column(table, f"v({output.lower()}_{copy})", path)
-                for input_rises, start, end in ((True, case.first, case.second), (False, case.second, case.stop)):
+                for input_rises, start, end in ((True, run.first, run.second), (False, run.second, run.stop)):
                     output_rises = input_rises == positive
                     try:
                         delay, slew = edge_figures(time, vin, vout, vdd, input_rises, output_rises, start, end)
@@ -240,24 +227,15 @@ def simulate(corner, folder):
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pg_loads")
     every = corners(CONFIG)
-    netlist(CELL), netlist(ELEMENT)
+    for cell in (CELL, ELEMENT):
+        netlist(cell)
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         results = pool.map(lambda corner: simulate(corner, folder / corner.name), every)
         return dict(zip((corner.name for corner in every), results))
 
 
-def listed(key):
-    for line in PENDING.read_text().splitlines():
-        fields = line.split()
-        if fields and not line.startswith("#") and fields[0] == key:
-            return True
-    return False
-
-
 @pytest.mark.parametrize("corner", [corner.name for corner in corners(CONFIG)])
-def test_pn_and_gn_hold_their_tables_with_the_other_output_loaded(runs, corner, request):
-    if listed(MISS):
-        request.applymarker(pytest.mark.xfail(strict=True, reason=f"{MISS} in signoff/pending"))
+def test_pn_and_gn_hold_their_tables_with_the_other_output_loaded(runs, corner):
     text = (ROOT / "lib" / f"axc7t__{corner}.lib").read_text()
     found = misses(runs[corner], text)
     assert not found, f"{len(found)} of {len(runs[corner])} figures miss:\n" + "\n".join(found)
@@ -267,8 +245,8 @@ def test_pn_and_gn_hold_their_tables_with_the_other_output_loaded(runs, corner, 
 LIBRARY = ROOT / "tests" / "cases" / "pg_tables.lib"
 
 
-def one_case(slew_index=0, load_index=0):
-    return Case("c", "A", "B", 1, slew_index, load_index, 0, 0, 0, 0, 0)
+def one_case():
+    return Case("A", "B", 1, bench.Transient("c", None, 0, {"B": 1}, 0, 0, 0, 0, 0, 0, 0))
 
 
 @pytest.mark.parametrize("simulated, table, inside", [
@@ -311,7 +289,7 @@ def test_reader_refuses_what_it_cannot_find_or_read(cell, output, related, when,
 
 def test_a_short_data_file_fails(tmp_path):
     case = cases()[0]
-    (tmp_path / f"{case.name}.txt").write_text("time v(a)\n0 0\n1e-12 0\n")
+    (tmp_path / f"{case.run.name}.txt").write_text("time v(a)\n0 0\n1e-12 0\n")
     tt = corners(CONFIG)[0]
     with pytest.raises(MeasureError, match="the run ends at"):
         measure(tmp_path, tt)
