@@ -11,7 +11,7 @@ import pytest
 
 from axcarry.characterise import bench
 from axcarry.characterise.cells import corners, subckt_ports
-from axcarry.characterise.measure import MeasureError, column, crossing, level_at, read_table
+from axcarry.characterise.measure import MeasureError, column, delay_and_slew, read_table
 from axcarry.characterise.run import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,14 +49,8 @@ def cases():
     for pin, side, level in ARCS:
         for slew_index in SLEWS:
             for load_index in LOADS:
-                slew, load = bench.SLEWS_NS[slew_index], bench.LOADS_PF[load_index]
-                ramp = bench.femtoseconds(slew * 1e-9 / (bench.SLEW_HIGH - bench.SLEW_LOW))
-                settle = bench.settle_time(ramp, load)
-                second = bench.femtoseconds(bench.START + ramp + settle)
-                stop = bench.femtoseconds(second + ramp + settle)
-                run = bench.Transient(f"{pin.lower()}{level}_slew{slew_index}_load{load_index}", None, 0,
-                                      {side: level}, slew_index, load_index, ramp, bench.START, second, stop,
-                                      bench.time_step(ramp, load))
+                run = bench.transient(f"{pin.lower()}{level}_slew{slew_index}_load{load_index}", None, 0,
+                                      {side: level}, slew_index, load_index)
                 found.append(Case(pin, side, level, run))
     return found
 
@@ -165,19 +159,6 @@ def deck(corner):
     return "\n".join(lines + control) + "\n"
 
 
-def edge_figures(time, vin, vout, vdd, input_rises, output_rises, start, end):
-    """Delay and output slew (s) of one edge at the Liberty's thresholds."""
-    before, after = (0.0, vdd) if output_rises else (vdd, 0.0)
-    for at, target, what in ((start, before, "start"), (min(end, time[-1]), after, "end")):
-        if abs(level_at(time, vout, at) - target) > 0.02 * vdd:
-            raise MeasureError(f"the output is {level_at(time, vout, at):.4g} V at the window's {what}")
-    t_in = crossing(time, vin, bench.DELAY_LEVEL * vdd, input_rises, start, end)
-    t_out = crossing(time, vout, bench.DELAY_LEVEL * vdd, output_rises, start, end)
-    low = crossing(time, vout, bench.SLEW_LOW * vdd, output_rises, start, end)
-    high = crossing(time, vout, bench.SLEW_HIGH * vdd, output_rises, start, end)
-    return t_out - t_in, abs(high - low)
-
-
 def measure(folder, corner):
     """(copy, output, related pin, when, table kind, case, seconds) for every simulated edge."""
     vdd = corner.vdd
@@ -200,7 +181,8 @@ def measure(folder, corner):
                 for input_rises, start, end in ((True, run.first, run.second), (False, run.second, run.stop)):
                     output_rises = input_rises == positive
                     try:
-                        delay, slew = edge_figures(time, vin, vout, vdd, input_rises, output_rises, start, end)
+                        delay, slew = delay_and_slew(time, vin, vout, vdd, input_rises, output_rises, start,
+                                                     min(end, time[-1]))
                     except MeasureError as error:
                         raise MeasureError(f"{path}: {copy} {output}: {error}") from error
                     # GN in the element copy carries no table load, so only PN is held to a table there
@@ -229,7 +211,7 @@ def runs(tmp_path_factory):
     every = corners(CONFIG)
     for cell in (CELL, ELEMENT):
         netlist(cell)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = pool.map(lambda corner: simulate(corner, folder / corner.name), every)
         return dict(zip((corner.name for corner in every), results))
 

@@ -69,23 +69,28 @@ def time_step(ramp, load_pf):
     return min(STEP_MAX, max(STEP_MIN, slowest / 50))
 
 
+def transient(name, arc, arc_index, side, slew_index, load_index):
+    """One run at a table point: the input ramps at the table slew and each edge gets its settling window."""
+    slew, load = SLEWS_NS[slew_index], LOADS_PF[load_index]
+    ramp = femtoseconds(slew * 1e-9 / (SLEW_HIGH - SLEW_LOW))
+    settle = settle_time(ramp, load)
+    second = femtoseconds(START + ramp + settle)
+    stop = femtoseconds(second + ramp + settle)
+    return Transient(name, arc, arc_index, side, slew_index, load_index, ramp, START, second, stop,
+                     time_step(ramp, load))
+
+
 def plan(view):
     """Leakage states and transients, in the order the deck runs them."""
     leakage = list(states(view.inputs))
     transients = []
     for arc_index, arc in enumerate(view.arcs()):
         for side_index, side in enumerate(arc.sides):
-            for slew_index, slew in enumerate(SLEWS_NS):
-                for load_index, load in enumerate(LOADS_PF):
-                    ramp = femtoseconds(slew * 1e-9 / (SLEW_HIGH - SLEW_LOW))
-                    settle = settle_time(ramp, load)
-                    first = START
-                    second = femtoseconds(first + ramp + settle)
-                    stop = femtoseconds(second + ramp + settle)
-                    transients.append(Transient(
+            for slew_index in range(len(SLEWS_NS)):
+                for load_index in range(len(LOADS_PF)):
+                    transients.append(transient(
                         f"arc{arc_index}_side{side_index}_slew{slew_index}_load{load_index}",
-                        arc, arc_index, side, slew_index, load_index, ramp, first, second, stop,
-                        time_step(ramp, load)))
+                        arc, arc_index, side, slew_index, load_index))
     return leakage, transients
 
 

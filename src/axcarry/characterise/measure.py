@@ -97,8 +97,8 @@ class Edge:
     charge: float  # C into the input pin over the window
 
 
-def edge(time, vin, vout, supply, pin_current, vdd, input_rises, output_rises, start, end):
-    """Delay and slew at the library's thresholds, and the supply energy and input charge over [start, end]."""
+def delay_and_slew(time, vin, vout, vdd, input_rises, output_rises, start, end):
+    """Delay and output slew (s) at the library's thresholds, once the output has settled at both ends."""
     before, after = (0.0, vdd) if output_rises else (vdd, 0.0)
     for at, target, what in ((start, before, "start"), (end, after, "end")):
         if abs(level_at(time, vout, at) - target) > SETTLED * vdd:
@@ -111,8 +111,14 @@ def edge(time, vin, vout, supply, pin_current, vdd, input_rises, output_rises, s
     slew = high - low if output_rises else low - high
     if slew <= 0:
         raise MeasureError(f"the output's {SLEW_LOW:.0%} and {SLEW_HIGH:.0%} crossings are out of order")
+    return t_out - t_in, slew
+
+
+def edge(time, vin, vout, supply, pin_current, vdd, input_rises, output_rises, start, end):
+    """Delay and slew at the library's thresholds, and the supply energy and input charge over [start, end]."""
+    delay, slew = delay_and_slew(time, vin, vout, vdd, input_rises, output_rises, start, end)
     sign = -1.0 if input_rises else 1.0
-    return Edge(output_rises, t_out - t_in, slew,
+    return Edge(output_rises, delay, slew,
                 energy=-vdd * integral(time, supply, start, end),
                 charge=sign * integral(time, pin_current, start, end))
 
